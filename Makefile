@@ -1,0 +1,35 @@
+# Wien-bridge FLL temperature sensor on IHP SG13G2
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH ?= loop
+CORNER ?= typ
+
+.PHONY: setup test pytest signoff sim loop clean
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+test: setup pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# signoff exits non-zero on FAIL or ERROR; its last line is the verdict
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+sim:
+	signoff sim signoff/wien_fll.toml $(BENCH) --corner $(CORNER)
+
+loop: setup
+	signoff sim signoff/wien_fll.toml loop --corner typ
+
+clean:
+	rm -rf build

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed by people who had no part in it, working concrete cases
+through it by hand. Each finding below is the project's own summary: the case
+that fails, how bad it is, what the design does about it, and the bench or run
+that shows it. Severity is high where a specification row fails, medium where
+its margin goes, low where only a later part is affected.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R1
+     - A reference node held only by C_ref and a large resistor integrates
+       the other bridge half. It climbs by half of every output step (about
+       0.13 V on the way to lock at the slow corner), starving the OTA tail
+       and the chopper, and relaxes over milliseconds.
+     - high
+     - The reference node is the bias block's low-impedance vcm (a flipped
+       voltage follower), decoupled by 10 pF of cap_cmim. C_int alone sets
+       the integrator gain.
+     - lock bench at every corner and at -40, 27 and 125 C, from the worst
+       preset, printing the excursion of the reference node
+   * - R2
+     - Chopper and driver on-resistance fall as 1/overdrive when VDD rises.
+       At 0.5% of R the locked frequency moves 1.1 to 2.8 C/V.
+     - high
+     - Each is aimed at 0.03% of R at the slow corner: 128 um chopper
+       switches, five inv_16 in parallel per driver output. The ron bench
+       prints both shares. The plan's half-size dummies are not used: each
+       of sum and ref always has one switch turning on as its partner turns
+       off, so the channel charges cancel to first order (and shorted
+       dummies stopped the simulator). A regulated rail for the drive and
+       chop clock remains the fallback.
+     - supply bench at every corner; ron bench prints both shares
+   * - R3
+     - The OTA input error moves the lock by about 0.34% per mV (1.1 C/mV)
+       and scales as 1/VDD. Finite gain is an input error of V_out/A0, so
+       60 dB with 60 to 100 mV of VCO pushing costs 0.3 to 0.46 C/V.
+     - high
+     - OTA aimed at 80 dB over the locked output range, systematic offset
+       under 0.1 mV, input pair sized for sigma(V_os) near 0.15 mV.
+     - ota_ac prints gain at the lock point and at both ends of the range;
+       supply bench; trim bench with mismatch samples. The Monte Carlo
+       record of supply sensitivity is not built yet.
+   * - R4
+     - Ripple at twice the bridge frequency that reaches the VCO skews the
+       chop phase. An RC post-filter delays it and makes it worse (about
+       4 C at a 300 kHz pole).
+     - medium
+     - No post-filter. A two-capacitor zero-order hold, switched by the
+       drive phase, holds the VCO control for each half period.
+     - loop bench prints the ripple at the VCO input; model agreement row
+       once the model exists
+   * - R5
+     - A MOS capacitor for C_int loses most of its capacitance near the
+       bottom of the control range at the fast corner, and the loop's phase
+       margin collapses.
+     - medium
+     - C_int and C_ref are cap_cmim.
+     - lock bench at the fast corner
+   * - R6
+     - After test mode, the reference node sat at a clamp because the
+       chopper kept rectifying into it with the loop open. Relock took
+       milliseconds and the untrimmed reading was 3 to 7 C off.
+     - high
+     - While en is low or test_mode is high, the summing node is tied to
+       the reference node and the integrator output is preset. A reading
+       waits for the lock time after test_mode clears.
+     - lock bench, second case released by test_mode
+   * - R7
+     - The test logic's reference clock and window were not specified, so
+       its synchroniser could alias and its edge detector could gain or
+       lose an edge at reset or at a window boundary.
+     - low
+     - 10 MHz reference, windows of 2^k cycles up to k = 20, history flop
+       reset to the synchronised fout, boundary edge counted in the next
+       window.
+     - not built yet: logic bench cases (listed in signoff/pending)
+   * - R8
+     - Where K_vco falls at a corner, the loop time constant doubles and
+       lock takes 83 to 133 us before the bias start-up is added.
+     - medium
+     - C_int is sized on the lowest K_vco over the corners, and lock is
+       checked against the 150 us row at each corner.
+     - lock bench at every corner and both temperature ends
+   * - R9
+     - The bench CPU budget rested on an assumed 2 ms per timepoint.
+     - medium
+     - Each bench's CPU time is measured in CI and tabled in the README.
+       Benches are cut back (start nearer lock, shorter windows, fewer
+       saved nodes) where they overrun.
+     - CPU table in the README
+   * - R10
+     - The lock row can pass when the loop never locks: if the release
+       never comes, or the integrator sits at a rail, the frequency at
+       150 us equals that at 250 us and the error reads 0%.
+     - high
+     - The final frequency comes from a separate run started near lock at
+       the same corner and temperature. The bench fails if either run
+       gives no frequency.
+     - lock bench
+   * - R11
+     - The supply budget was spent without the delay skew between the
+       drive and chop paths, which depends on VDD. 150 ps against 100 ps
+       of skew at the slow corner costs about 0.4 C/V.
+     - medium
+     - The drive and chop paths are four identical buffer chains with
+       equal loads on their inner nodes, so their delays track. The
+       regulated chopper clock is dropped as a fallback unless boosted,
+       because from 1.08 V it would halve the switch overdrive.
+     - loop bench prints the drive-to-chop skew; supply bench measures the
+       total

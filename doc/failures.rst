@@ -1,0 +1,120 @@
+Design failures
+===============
+
+Each entry gives what failed, why, and what was changed. Figures are from
+schematic simulations at the typical corner unless stated.
+
+Bridge resistor width
+---------------------
+With 1 um wide rsil (9,100 squares in 9.2 mm per resistor), the demodulated
+current of the bridge, driver and chopper alone crossed zero at about 410 kHz
+instead of the expected 500 kHz. The resistor's own substrate capacitance in
+the kit's model (about 1.3 pF per resistor, against C = 5.3 pF) added phase.
+The resistors were narrowed to 0.5 um, which cuts that capacitance by about
+three, and C was reduced to 4.9 pF.
+
+Minimum-width transistors stop the transient
+--------------------------------------------
+The whole loop stopped after 1 to 15 us with ngspice's "timestep too small",
+each time naming a quiet node (vdd, en, a buffer's inner node). Taking blocks
+out one at a time traced it to transistors drawn at the kit's minimum width
+of 0.15 um (the VCO's enable and floor devices, the bias start-up device).
+With every such device widened to 0.3 um, and lengthened where its current
+mattered, the same runs completed. No transistor in the design is narrower
+than 0.3 um.
+
+Supply source resistance
+------------------------
+A 0.5 Ohm source resistance in series with the bench supply made the same
+failure more frequent. The bench now drives the supply pin directly, and the
+top level carries about 20 pF of NMOS decoupling beside the bridge drivers.
+
+Shorted dummy switches stop the transient
+------------------------------------------
+Half-size dummy switches in the chopper, each with its drain and source on
+the same node (sum or ref), made the whole-loop transient stop within a few
+microseconds with "timestep too small". With the dummies removed the same
+run completed. The dummies were dropped: the summing and the reference node
+each always see one switch turning on while its partner turns off, so the
+channel charges cancel to first order without them.
+
+Trapezoidal integration gives a false divider output
+----------------------------------------------------
+With method=trap and reltol=1e-3 the loop ran three times faster, but the
+divider's drive output came out at irregular periods (from 0.5 to 4.6 MHz
+between consecutive edges) while the gear run of the same deck gave a steady
+487 kHz. The sign-off options use gear.
+
+Transient stops at random points
+--------------------------------
+After the two fixes above, the whole loop still stops with "timestep too
+small" at a point that moves with the simulator options (between 4 and 50 us
+of simulated time for reltol from 1e-3 to 2e-4, trap or gear, with KLU, gmin,
+rshunt, vntol or abstol changed). The node named is always the first node of
+the netlist, so the solution as a whole stops converging rather than one
+node. Replacing the bias block, the integrator, the hold and mux, the bridge
+resistors or the MIM capacitors by ideal elements did not remove it. Only a
+charge tolerance of 1e-16 with gear at reltol 2e-4 or tighter ran the loop
+bench to its end, at 9 to 16 s of CPU for each simulated microsecond. The
+cause is not found; it is open in the pending list.
+
+Simulation cost
+---------------
+A microsecond of the whole loop takes 9 to 16 s of CPU, about ten times the
+plan's estimate. Every iteration evaluates about 220 PSP transistors (3 ms),
+and the clock edges of the divider and its drivers take 60 or more timepoints
+each. The five paralleled inv_16 of each driver output are written as one
+instance with m=5, and each bridge resistor as one rsil device, which cut
+the time per iteration by a quarter. The loop-level benches are still too
+long for CI: the lock and trim benches stop at their time limit.
+
+vcm level over temperature
+--------------------------
+A vcm taken as the bias current times a resistor rose with temperature, from
+about 0.23 V at the slow corner to 0.40 V at the fast one. Part of it now
+comes from a divided NMOS gate-source voltage, which falls with temperature,
+and the two are weighted so vcm stays at 0.30 to 0.32 V at all three corners.
+
+vcm buffer could not source or stay saturated
+---------------------------------------------
+The first flipped voltage follower clipped while sinking (its shunt device
+was in triode at 0.3 V), then could not source 5 uA, and at the fast corner
+lost its headroom. The shunt was widened, a sourcing boost was added that
+mirrors the shunt's shortfall 24 times into vcm, and a 0.15 V level shift
+keeps the follower saturated. The follower's two poles near 1 MHz then
+peaked at 30 to 80 kOhm, which a bypassed level-shift resistor and a series
+RC damper brought down to 7 to 10 kOhm.
+
+OTA input pair in triode at the fast corner
+-------------------------------------------
+A 144u/3u pair with its bulk on its sources sat only 0.08 V above the
+mirror at ff and 125 C, and the gain fell to 47 dB. With 72u/6u devices and
+the bulk on vdd the body effect lifts the sources to 0.69 V, and the gain is
+back above 70 dB.
+
+OTA gain below 80 dB
+--------------------
+The NMOS of this kit has an Early voltage of only 4 to 10 V at these
+currents, and the mirror load and the second stage set the gain. Long,
+strongly inverted devices (4u/16u mirror, 16u/16u second stage) brought the
+first try's 69 dB to 71 to 75 dB over the corners at the lock point, which
+meets the row's 60 dB but not the 80 dB design target. A cascoded second
+stage is the next step, at some cost in the output's low swing.
+
+Integrator preset could not hold the output
+-------------------------------------------
+Tying the summing node to the reference node leaves the OTA open loop, so
+its output ran to a rail set by its offset, and no preset switch could hold
+it against the second stage. During reset the OTA now drives its output
+through a diode-connected NMOS into the summing node, so its own loop holds
+the summing node at vcm and the output one Vgs above it, with an 8 uA sink
+that runs only in reset.
+
+VCO tuning range at the slow corner
+-----------------------------------
+With a wide control NMOS in weak inversion, f(0.9 V) at the slow corner was
+only 1.70 times the typical lock frequency, short of the 1.95 needed. A
+1u/1u control device with about 300 kOhm of rppd below it, and ring loads of
+71 fF, give 4.25 MHz at 0.9 V at the slow corner and 0.90 MHz at 0.3 V at the
+fast one. K_vco is then 5.7 MHz/V at typical rather than the 4 MHz/V of the
+plan.

@@ -1,0 +1,3 @@
+.subckt leaf a b
+r1 a b 1k
+.ends leaf

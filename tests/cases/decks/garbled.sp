@@ -1,0 +1,2 @@
+garbled deck
+this is not spice

@@ -1,0 +1,93 @@
+# Wien-bridge FLL temperature sensor on IHP SG13G2
+
+This is the on-die temperature sensor of a microcontroller: a Wien-bridge frequency-locked loop at transistor level, on IHP SG13G2 with the 1.2 V sg13_lv devices. A ring VCO runs at four times the bridge frequency, a divide-by-4 of standard cells drives the bridge with a square wave and makes a chop clock 90 degrees behind it, and an NMOS chopper demodulates the bridge current into an integrator. The loop settles where the bridge phase is zero, so the locked frequency follows 1/(RC) of the rsil bridge resistors and with it the die temperature.
+
+```
+           drive_p/drive_n (f_b)                     chop/chop_b (f_b, +90 deg)
+   +-------------------------------+         +------------------------------+
+   |                               v         v                              |
+   |   +---------+  bridge_p/n  +---------+  sum/vcm  +------------+        |
+   |   | wien_   |------------->| chopper |---------->| integrator |        |
+   |   | bridge  |              +---------+           |  (ota)     |        |
+   |   +---------+                                    +------------+        |
+   |                                                        | vint          |
+   |                                  drive_p/drive_n ->+-----------+       |
+   |                                                    |    zoh    |       |
+   |                                                    +-----------+       |
+   |                         vtest, test_mode --------->| vctrl_mux |       |
+   |                                                    +-----------+       |
+   |                                                        | vctrl         |
+   |   +---------+        clk (4 f_b)                   +-----------+       |
+   +---| divider |<-------------------------------------|    vco    |       |
+       +---------+ ---> fout (f_b)                      +-----------+       |
+            bias: vbp and vcm to the integrator; en to every block ---------+
+```
+
+## Results
+
+Figures are from the schematic with estimated wire loads, from `signoff run signoff/wien_fll.toml` on 2026-12-20, with the fast loop run from `signoff sim signoff/wien_fll.toml loop --corner fast` after its window was cut to six periods. CI repeats every run. Nothing is drawn or extracted yet, and no figure comes from the model, which does not exist yet.
+
+| Row | Limit | typ | slow | fast | State |
+|---|---|---|---|---|---|
+| f_lock_typ, locked bridge-drive frequency | 450 to 550 kHz at typ | 487.3 kHz | | | met |
+| f_lock, the same at every corner | 250 to 1000 kHz | 487.3 kHz | 752.8 kHz | 304.2 kHz | met |
+| power, supply power of the locked loop | at most 80 uW at typ | 41.6 uW | (33.9 uW) | (70.6 uW) | met |
+| ota_gain, OTA DC gain with the VCO load, at 0.6 V out | at least 60 dB | 74.0 dB | 74.7 dB | 70.7 dB | met |
+| ota_pm, phase margin of the integrator loop | at least 55 deg | 68.0 deg | 70.5 deg | 65.2 deg | met |
+| bias_startup, reference current 20 us after the ramp | 95 to 105 % | 100.02 % | 100.09 % | 100.01 % | met |
+| supply_sensitivity | at most 0.5 C/V | 5.8 C/V | not measured | not measured | unmet, pending; at slow the two runs pass the 30-minute run limit |
+| lock_time, error 150 us after enable | at most 1 % | not measured | not measured | not measured | pending: the bench needs about 35 CPU-minutes a run and stops at its 3-minute limit |
+| residual_error, after a three-point trim | at most 0.5 C | not measured | not measured | not measured | pending: the bench needs about 60 CPU-minutes a sample and stops at its 3-minute limit |
+| resolution, model_agreement | 5 mK, 0.5 % | | | | not built: the model comes later |
+| logic and flow rows | | | | | not built: the test logic comes later |
+
+Other figures of the same runs, not rows of the specification:
+
+| Figure | typ | slow | fast | Bench |
+|---|---|---|---|---|
+| ripple at the VCO input, peak to peak | 22.7 mV | 27.2 mV | 30.4 mV | loop |
+| ripple at the integrator output, peak to peak | 153 mV | 175 mV | 136 mV | loop |
+| locked control voltage | 0.540 V | 0.718 V | 0.417 V | loop |
+| drive-to-chop skew against a quarter bridge period | 52 ps | 191 ps | -7.0 ns | loop |
+| drift of the control voltage over the window | -0.02 mV | 0.15 mV | -2.6 mV | loop |
+| OTA gain at 0.35 V and 0.85 V out | 72.2, 73.0 dB | 73.7, 71.6 dB | 59.0, 70.8 dB | ota_ac |
+| OTA unity-gain frequency in the integrator loop | 1.16 MHz | 1.19 MHz | 1.06 MHz | ota_ac |
+| OTA power | 21.6 uW | 16.0 uW | 30.1 uW | ota_ac |
+| vcm | 0.310 V | 0.313 V | 0.325 V | startup |
+| bias power (with the vcm buffer) | 10.3 uW | 8.7 uW | 13.0 uW | startup |
+| chopper switch, share of a bridge resistor | 0.015 % | 0.045 % | | ron |
+| driver pull-down and pull-up, share of a bridge resistor | 0.019, 0.034 % | 0.035, 0.063 % | | ron |
+
+At the fast corner the chop edge comes 7 ns early. The 30 mV of ripple left at the VCO input would make the four VCO periods of a bridge period unequal by about that much, but this was not checked. The slow corner's bridge resistor is 42.9 kOhm (bcs sheet resistance, -40 C) rather than the 64 kOhm the 0.03 % shares were sized on, so the chopper and the driver pull-up miss that share there. They feed the supply sensitivity, which is the open problem of this cut; the design failures and what was tried are in doc/failures.rst.
+
+## Simulation time
+
+A microsecond of the whole loop costs 9 to 16 s of CPU with the options that run it to the end (gear, reltol 2e-4, chgtol 1e-16), so a near-lock loop run of 56 us takes 8 to 11 minutes, and the supply bench, two such runs, about 25. The lock bench (about 250 us in three runs) and the trim bench (seven runs for each of nine samples) cannot finish in CI. They run with a 3-minute limit and stay on the pending list. `python3 tools/cpu_table.py` prints the time of every run of the last signoff run, for the table below.
+
+Times of the CI run on a clean clone, from `python3 tools/cpu_table.py` (wall time of each single-thread run on 8 cores):
+
+CPU_TABLE
+
+## Sign-off
+
+The project needs the `signoff` tool (installed on the build machines at /opt/signoff). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The rows of the specification are copied unchanged from the locked limits into `signoff/wien_fll.limits.toml`.
+
+## Getting started
+
+On a fresh machine of this kind (ngspice, the IHP kit under /opt/pdk and signoff installed), two commands do all the set-up and the work:
+
+    make loop     # simulate the locked loop at the typical corner
+    make test     # the measurement tests, then signoff run on every configuration
+
+`make sim BENCH=ota_ac CORNER=slow` runs any one bench at one corner. `bash .ci/run` is what CI runs.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit for each block, and the top level wien_fll |
+| benches/ | ngspice benches, and the Python command benches for lock and trim |
+| wienfll/ | measurement code: figures, deck assembly, the trim fit |
+| tests/ | pytest tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, design failures |
