@@ -118,3 +118,32 @@ only 1.70 times the typical lock frequency, short of the 1.95 needed. A
 71 fF, give 4.25 MHz at 0.9 V at the slow corner and 0.90 MHz at 0.3 V at the
 fast one. K_vco is then 5.7 MHz/V at typical rather than the 4 MHz/V of the
 plan.
+
+Measuring window too short at the fast corner
+---------------------------------------------
+The loop and supply benches measured ten bridge periods from 30 us on, which
+at the fast corner's 304 kHz ends after the 56 us run. They now measure six
+periods (20 us at 300 kHz), and the lock bench three periods from 145 us.
+
+Operating point of the OTA bench at the slow corner
+---------------------------------------------------
+With the sign-off options tightened to reltol 2e-4 and chgtol 1e-16 for the
+transient runs, the operating point of ota_ac (which holds the real bias and
+a ring VCO as load) no longer converged at the slow corner. The deck sets
+reltol back to 1e-3 for itself, with which it converges at all three
+corners.
+
+Supply sensitivity
+------------------
+The first measurement is 5.7 C/V at typical and 14.0 C/V at the fast
+corner, against 0.5 C/V. At typical the locked frequency rises from
+486.0 kHz at 1.08 V to 488.1 kHz at 1.32 V (0.42%), at the fast corner it
+falls from 306.6 to 304.2 kHz, and at the slow corner the two runs do not
+finish within the 30-minute run limit. The
+chopper and driver resistances (0.015% and 0.034% of R at typical) account
+for only a few hundredths of that, and the OTA's 74 dB turns any likely
+change of the control voltage into microvolts at its input. The suspects
+left are the charge injection of the chopper and hold switches, which scales
+with their overdrive, a fixed offset current into the summing node against a
+demodulator gain that scales with VDD, and the drive-to-chop skew. None has
+been isolated yet, so no attempt at the limit is recorded.

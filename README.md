@@ -25,17 +25,17 @@ This is the on-die temperature sensor of a microcontroller: a Wien-bridge freque
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, from `signoff run signoff/wien_fll.toml` on 2026-12-20, with the fast loop run from `signoff sim signoff/wien_fll.toml loop --corner fast` after its window was cut to six periods. CI repeats every run. Nothing is drawn or extracted yet, and no figure comes from the model, which does not exist yet.
+Figures are from the schematic with estimated wire loads, from the CI run (`bash .ci/run`, which calls `signoff run signoff/wien_fll.toml`) on a clean clone on 2026-12-20. The ron figures come from `make sim BENCH=ron CORNER=...`, which CI does not run because no row uses them. Nothing is drawn or extracted yet, and no figure comes from the model, which does not exist yet.
 
 | Row | Limit | typ | slow | fast | State |
 |---|---|---|---|---|---|
 | f_lock_typ, locked bridge-drive frequency | 450 to 550 kHz at typ | 487.3 kHz | | | met |
-| f_lock, the same at every corner | 250 to 1000 kHz | 487.3 kHz | 752.8 kHz | 304.2 kHz | met |
+| f_lock, the same at every corner | 250 to 1000 kHz | 487.3 kHz | 752.7 kHz | 304.2 kHz | met |
 | power, supply power of the locked loop | at most 80 uW at typ | 41.6 uW | (33.9 uW) | (70.6 uW) | met |
 | ota_gain, OTA DC gain with the VCO load, at 0.6 V out | at least 60 dB | 74.0 dB | 74.7 dB | 70.7 dB | met |
 | ota_pm, phase margin of the integrator loop | at least 55 deg | 68.0 deg | 70.5 deg | 65.2 deg | met |
 | bias_startup, reference current 20 us after the ramp | 95 to 105 % | 100.02 % | 100.09 % | 100.01 % | met |
-| supply_sensitivity | at most 0.5 C/V | 5.8 C/V | not measured | not measured | unmet, pending; at slow the two runs pass the 30-minute run limit |
+| supply_sensitivity | at most 0.5 C/V | 5.7 C/V | not measured | 14.0 C/V | unmet, pending; at slow the two runs pass the 30-minute run limit |
 | lock_time, error 150 us after enable | at most 1 % | not measured | not measured | not measured | pending: the bench needs about 35 CPU-minutes a run and stops at its 3-minute limit |
 | residual_error, after a three-point trim | at most 0.5 C | not measured | not measured | not measured | pending: the bench needs about 60 CPU-minutes a sample and stops at its 3-minute limit |
 | resolution, model_agreement | 5 mK, 0.5 % | | | | not built: the model comes later |
@@ -48,11 +48,12 @@ Other figures of the same runs, not rows of the specification:
 | ripple at the VCO input, peak to peak | 22.7 mV | 27.2 mV | 30.4 mV | loop |
 | ripple at the integrator output, peak to peak | 153 mV | 175 mV | 136 mV | loop |
 | locked control voltage | 0.540 V | 0.718 V | 0.417 V | loop |
-| drive-to-chop skew against a quarter bridge period | 52 ps | 191 ps | -7.0 ns | loop |
-| drift of the control voltage over the window | -0.02 mV | 0.15 mV | -2.6 mV | loop |
+| drive-to-chop skew against a quarter bridge period | 60 ps | 152 ps | -7.0 ns | loop |
+| drift of the control voltage over the window | -0.02 mV | 0.14 mV | -2.6 mV | loop |
 | OTA gain at 0.35 V and 0.85 V out | 72.2, 73.0 dB | 73.7, 71.6 dB | 59.0, 70.8 dB | ota_ac |
 | OTA unity-gain frequency in the integrator loop | 1.16 MHz | 1.19 MHz | 1.06 MHz | ota_ac |
 | OTA power | 21.6 uW | 16.0 uW | 30.1 uW | ota_ac |
+| locked frequency at 1.08 V and at 1.32 V | 486.04, 488.10 kHz | | 306.64, 304.16 kHz | supply |
 | vcm | 0.310 V | 0.313 V | 0.325 V | startup |
 | bias power (with the vcm buffer) | 10.3 uW | 8.7 uW | 13.0 uW | startup |
 | chopper switch, share of a bridge resistor | 0.015 % | 0.045 % | | ron |
@@ -66,7 +67,38 @@ A microsecond of the whole loop costs 9 to 16 s of CPU with the options that run
 
 Times of the CI run on a clean clone, from `python3 tools/cpu_table.py` (wall time of each single-thread run on 8 cores):
 
-CPU_TABLE
+| Bench | Run | Seconds | End |
+|---|---|---|---|
+| lock | fast_temp_-40 | 0 | stopped or failed |
+| lock | fast_temp_125 | 0 | stopped or failed |
+| lock | fast_temp_27 | 0 | stopped or failed |
+| lock | slow_temp_-40 | 0 | stopped or failed |
+| lock | slow_temp_125 | 0 | stopped or failed |
+| lock | slow_temp_27 | 0 | stopped or failed |
+| lock | typ_temp_-40 | 0 | stopped or failed |
+| lock | typ_temp_125 | 0 | stopped or failed |
+| lock | typ_temp_27 | 0 | stopped or failed |
+| loop | fast | 373 | finished |
+| loop | slow | 999 | finished |
+| loop | typ | 661 | finished |
+| ota_ac | fast | 30 | finished |
+| ota_ac | slow | 73 | finished |
+| ota_ac | typ | 34 | finished |
+| startup | fast | 59 | finished |
+| startup | slow | 62 | finished |
+| startup | typ | 62 | finished |
+| supply | fast | 784 | finished |
+| supply | slow | 1011 | stopped or failed |
+| supply | typ | 1315 | finished |
+| trim | fast_sample_1 | 0 | stopped or failed |
+| trim | fast_sample_2 | 0 | stopped or failed |
+| trim | fast_sample_3 | 0 | stopped or failed |
+| trim | slow_sample_1 | 0 | stopped or failed |
+| trim | slow_sample_2 | 0 | stopped or failed |
+| trim | slow_sample_3 | 0 | stopped or failed |
+| trim | typ_sample_1 | 0 | stopped or failed |
+| trim | typ_sample_2 | 0 | stopped or failed |
+| trim | typ_sample_3 | 0 | stopped or failed |
 
 ## Sign-off
 
@@ -79,7 +111,7 @@ On a fresh machine of this kind (ngspice, the IHP kit under /opt/pdk and signoff
     make loop     # simulate the locked loop at the typical corner
     make test     # the measurement tests, then signoff run on every configuration
 
-`make sim BENCH=ota_ac CORNER=slow` runs any one bench at one corner. `bash .ci/run` is what CI runs.
+`make sim BENCH=ota_ac CORNER=slow` runs any one bench at one corner, and `make sim BENCH=ron` the on-resistance fixtures, which no row uses. `bash .ci/run` is what CI runs.
 
 ## Layout of the repository
 
