@@ -63,9 +63,9 @@ At the fast corner the chop edge comes 7 ns early. The 30 mV of ripple left at t
 
 ## Simulation time
 
-A microsecond of the whole loop costs 9 to 16 s of CPU with the options that run it to the end (gear, reltol 2e-4, chgtol 1e-16), so a near-lock loop run of 56 us takes 8 to 11 minutes, and the supply bench, two such runs, about 25. The lock bench (about 250 us in three runs) and the trim bench (seven runs for each of nine samples) cannot finish in CI. They run with a 3-minute limit and stay on the pending list. `python3 tools/cpu_table.py` prints the time of every run of the last signoff run, for the table below.
+A microsecond of the whole loop costs 9 to 16 s of CPU with the options that run it to the end (gear, reltol 2e-4, chgtol 1e-16), so a near-lock loop run of 56 us takes 6 to 17 minutes, and the supply bench, two such runs, 13 to 22 minutes, and more than the 30-minute run limit at the slow corner. The lock bench (about 250 us in three runs) and the trim bench (seven runs for each of nine samples) cannot finish in CI. They run with a 3-minute limit and stay on the pending list. `python3 tools/cpu_table.py` prints the time of every run of the last signoff run, for the table below.
 
-Times of the CI run on a clean clone, from `python3 tools/cpu_table.py` (wall time of each single-thread run on 8 cores):
+Times of the CI run on a clean clone (34 minutes in all on 8 cores), from `python3 tools/cpu_table.py`, the wall time of each single-thread run:
 
 | Bench | Run | Seconds | End |
 |---|---|---|---|
@@ -78,18 +78,18 @@ Times of the CI run on a clean clone, from `python3 tools/cpu_table.py` (wall ti
 | lock | typ_temp_-40 | 0 | stopped or failed |
 | lock | typ_temp_125 | 0 | stopped or failed |
 | lock | typ_temp_27 | 0 | stopped or failed |
-| loop | fast | 373 | finished |
-| loop | slow | 999 | finished |
-| loop | typ | 661 | finished |
-| ota_ac | fast | 30 | finished |
-| ota_ac | slow | 73 | finished |
-| ota_ac | typ | 34 | finished |
-| startup | fast | 59 | finished |
-| startup | slow | 62 | finished |
-| startup | typ | 62 | finished |
-| supply | fast | 784 | finished |
-| supply | slow | 1011 | stopped or failed |
-| supply | typ | 1315 | finished |
+| loop | fast | 389 | finished |
+| loop | slow | 911 | finished |
+| loop | typ | 625 | finished |
+| ota_ac | fast | 40 | finished |
+| ota_ac | slow | 85 | finished |
+| ota_ac | typ | 40 | finished |
+| startup | fast | 65 | finished |
+| startup | slow | 68 | finished |
+| startup | typ | 63 | finished |
+| supply | fast | 813 | finished |
+| supply | slow | 988 | stopped or failed |
+| supply | typ | 1270 | finished |
 | trim | fast_sample_1 | 0 | stopped or failed |
 | trim | fast_sample_2 | 0 | stopped or failed |
 | trim | fast_sample_3 | 0 | stopped or failed |
