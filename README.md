@@ -25,7 +25,7 @@ This is the on-die temperature sensor of a microcontroller: a Wien-bridge freque
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, from the CI run (`bash .ci/run`, which calls `signoff run signoff/wien_fll.toml`) on a clean clone on 2026-12-20. The ron figures come from `make sim BENCH=ron CORNER=...`, which CI does not run because no row uses them. Nothing is drawn or extracted yet, and no figure comes from the model, which does not exist yet.
+Figures are from the schematic with estimated wire loads, from the CI run (`bash .ci/run`, which calls `signoff run signoff/wien_fll.toml`) on a clean clone on 2026-12-20. The ron figures come from `signoff sim signoff/wien_fll.toml ron --corner ...` at each corner, which CI does not run because no row uses them. Nothing is drawn or extracted yet, and no figure comes from the model, which does not exist yet.
 
 | Row | Limit | typ | slow | fast | State |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ Other figures of the same runs, not rows of the specification:
 
 | Figure | typ | slow | fast | Bench |
 |---|---|---|---|---|
-| ripple at the VCO input, peak to peak | 22.7 mV | 27.2 mV | 30.4 mV | loop |
+| ripple at the VCO input, peak to peak | 22.7 mV | 27.1 mV | 30.4 mV | loop |
 | ripple at the integrator output, peak to peak | 153 mV | 175 mV | 136 mV | loop |
 | locked control voltage | 0.540 V | 0.718 V | 0.417 V | loop |
 | drive-to-chop skew against a quarter bridge period | 60 ps | 152 ps | -7.0 ns | loop |
@@ -56,8 +56,8 @@ Other figures of the same runs, not rows of the specification:
 | locked frequency at 1.08 V and at 1.32 V | 486.04, 488.10 kHz | | 306.64, 304.16 kHz | supply |
 | vcm | 0.310 V | 0.313 V | 0.325 V | startup |
 | bias power (with the vcm buffer) | 10.3 uW | 8.7 uW | 13.0 uW | startup |
-| chopper switch, share of a bridge resistor | 0.015 % | 0.045 % | | ron |
-| driver pull-down and pull-up, share of a bridge resistor | 0.019, 0.034 % | 0.035, 0.063 % | | ron |
+| chopper switch, share of a bridge resistor | 0.015 % | 0.045 % | 0.008 % | ron |
+| driver pull-down and pull-up, share of a bridge resistor | 0.019, 0.034 % | 0.035, 0.063 % | 0.016, 0.019 % | ron |
 
 At the fast corner the chop edge comes 7 ns early. The 30 mV of ripple left at the VCO input would make the four VCO periods of a bridge period unequal by about that much, but this was not checked. The slow corner's bridge resistor is 42.9 kOhm (bcs sheet resistance, -40 C) rather than the 64 kOhm the 0.03 % shares were sized on, so the chopper and the driver pull-up miss that share there. They feed the supply sensitivity, which is the open problem of this cut; the design failures and what was tried are in doc/failures.rst.
 
