@@ -16,13 +16,13 @@ XDECAP vss vdd vss vss sg13_lv_nmos w=50u l=10u ng=5 m=4 ad=8.5p as=8.5p pd=70u 
 
 * estimated wiring between blocks
 XW1 sum vss cparasitic c=15f
-XW2 vcm vss cparasitic c=15f
 XW3 vint vss cparasitic c=10f
 XW4 vhold vss cparasitic c=10f
 XW5 vctrl vss cparasitic c=10f
 XW6 clk vss cparasitic c=15f
 XW7 vbp vss cparasitic c=20f
-XW8 vcm vss cparasitic c=20f
+* vcm: the bias-to-integrator line and the chopper's reference wire, 35 fF in all
+XW8 vcm vss cparasitic c=35f
 XW9 en vss cparasitic c=30f
 .ends wien_fll
 .include bias.spice
