@@ -16,7 +16,7 @@ xh vdd vio en_src tm_src vt_src fout harness
 * near lock: integrator, hold capacitors and release timer start settled,
 * and two ring nodes start apart so the VCO does not sit at its midpoint
 .ic v(xh.xdut.vint)={vstart} v(xh.xdut.xzoh.ha)={vstart} v(xh.xdut.xzoh.hb)={vstart}
-+ v(xh.xdut.sum)=0.3 v(xh.xdut.xint.xn.timer)={vdd} v(xh.xdut.xvco.n1)=0 v(xh.xdut.xvco.n2)={vdd}
++ v(xh.xdut.sum)=0.26 v(xh.xdut.xint.xn.timer)={vdd} v(xh.xdut.xvco.n1)=0 v(xh.xdut.xvco.n2)={vdd}
 
 .save v(xh.xdut.drive_p) v(xh.xdut.chop) v(xh.xdut.vctrl) v(xh.xdut.vint) i(vsup)
 .csparam supply={vdd}

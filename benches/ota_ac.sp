@@ -13,8 +13,9 @@ OTA gain, integrator loop gain and OTA power, with the bridge, chopper, zoh and 
 vsup vdd 0 {vdd}
 vota vdd_ota 0 {vdd}
 
-* bias block, enabled, with its vcm line as the reference node
-xbias vdd 0 en vbp vbn vcm bias
+* bias block and vcm buffer, enabled, with the vcm line as the reference node
+xbias vdd 0 en vbp vbpc vbn vref bias
+xvcm vdd 0 en vbp vbpc vref vcm vcm_buffer
 
 * static controls: enabled, not in test mode
 ren en vdd 1k
@@ -24,15 +25,15 @@ rtest test_mode 0 1k
 * The loop is broken at the OTA output (oa) by a series voltage probe and
 * a shunt current probe on the load side (out), for Middlebrook's double
 * injection.
-xa vdd_ota 0 vbp vcm inn oa ota
+xa vdd_ota 0 vbp vbpc vcm inn oa ota
 vinj out oa dc 0 ac 1
 iinj 0 out dc 0 ac 0
-xn vdd 0 vbp vcm en test_mode vcm inn out integrator_network
+xn vdd 0 vbp vcm en test_mode inn out integrator_network
 
 * Bench fixture: 1 GH with a DC source closes the DC loop so out sits at
 * vlock. It resonates with C_int near 1 Hz and is open above 100 Hz.
 lfix out fix 1e9
-vfix fix inn dc {vlock - 0.3}
+vfix fix inn dc {vlock - 0.26}
 vlk lock 0 dc {vlock}
 
 * source: bridge drives parked by kit inverters (AC ground), chop high,
@@ -55,7 +56,7 @@ xvco vdd 0 en vctrl clk vco
 * ---- DC gain: a second OTA, open loop, same load ----
 vid inn_src vcm dc 0
 rinn inn_src inn_b 1k
-xb vdd 0 vbp vcm inn_b out_b ota
+xb vdd 0 vbp vbpc vcm inn_b out_b ota
 xzb2 vdd 0 out_b zdrive zdrive_b vhold_b zoh
 xm2 vdd 0 test_mode vhold_b vtest vctrl_b vctrl_mux
 xvco2 vdd 0 en vctrl_b clk_b vco

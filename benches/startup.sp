@@ -6,13 +6,14 @@ VRAMP vramp 0 PWL(0 0 100u {vdd})
 RRAMP vramp vdd 10
 VBIAS vdd vddb 0
 REN vdd en 10k
-x1 vddb 0 en vbp vbn vcm bias
+x1 vddb 0 en vbp vbpc vbn vref bias
+xvcm vdd 0 en vbp vbpc vref vcm vcm_buffer
 
 * real loads: the integrator (the OTA and the release timer on vbp, C_ref
 * on vcm) with its summing node on a bridge output resistor, and on vcm a
 * bridge resistor driven from a 500 kHz square, which loads vcm harder than
 * the AC-coupled bridge does. The bias alone is fed through VBIAS.
-xint vdd 0 vbp vcm en 0 vcm sum vint integrator
+xint vdd 0 vbp vbpc vcm en 0 vcm sum vint integrator
 xrsum sum vcm 0 rsil w=0.5u l=4664u b=0
 XUP dup vbp vdd vdd sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 VUNIT dup dupm 0

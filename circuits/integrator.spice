@@ -1,22 +1,23 @@
 * Chopped-current integrator around the OTA, with its reset and preset
-.subckt integrator vdd vss vbp vcm en test_mode inp inn out
-XA vdd vss vbp inp inn out ota
-XN vdd vss vbp vcm en test_mode inp inn out integrator_network
+.subckt integrator vdd vss vbp vbpc vcm en test_mode inp inn out
+XA vdd vss vbp vbpc inp inn out ota
+XN vdd vss vbp vcm en test_mode inn out integrator_network
 .ends integrator
 
 * Everything but the OTA, kept apart so the loop-gain bench can break the
 * loop at the OTA output.
-.subckt integrator_network vdd vss vbp vcm en test_mode inp inn out
+.subckt integrator_network vdd vss vbp vcm en test_mode inn out
 
 
 * integrating and reference capacitors
-* The reference input inp is the bias block's vcm line, joined at the top
-* level where the chopper's reference output meets it. C_ref decouples that
-* line here, next to the OTA.
-* C_int is 30 pF, bottom plate (MINUS) on the output, where its substrate
-* capacitance does no harm.
-XCI inn out cap_cmim w=141.4u l=141.4u
-XCR vcm vss cap_cmim w=81.6u l=81.6u
+* The reference input inp is the vcm buffer's output, joined at the top
+* level where the chopper's reference output meets it. The buffer holds it,
+* so C_ref is only 1 pF of local decoupling.
+* C_int is 50 pF. With the OTA's 10 to 13 MHz it sets the summing-node
+* impedance, 1/(2 pi GBW C_int), near 300 Ohm. Bottom plate (MINUS) on the
+* output, where its substrate capacitance does no harm.
+XCI inn out cap_cmim w=182.6u l=182.6u
+XCR vcm vss cap_cmim w=25.8u l=25.8u
 XWO out vss cparasitic c=20f
 XWI inn vss cparasitic c=10f
 

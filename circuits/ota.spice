@@ -1,34 +1,48 @@
-* Two-stage Miller OTA, PMOS input pair at a 0.3 V common mode
-.subckt ota vdd vss vbp inp inn out
+* Two-stage OTA of the integrator, PMOS input pair at a 0.26 V common mode
+.subckt ota vdd vss vbp vbpc inp inn out
 
-* tail, 6 uA
-* Six fingers of the 2u/2u bias unit. At 1.08 V, -40 C on ss the pair's
-* sources sit near 0.81 V, which leaves this device about 0.27 V.
-XM5 tail vbp vdd vdd sg13_lv_pmos w=12u l=2u ng=6 ad=2.04p as=2.72p pd=15.4u ps=20.1u
+* tail, 16 units (about 12 uA at typical)
+* Cascoded from vbpc, so the tail current and with it gm1, which sets the
+* impedance at the summing node, holds within 0.1% over 1.08 to 1.32 V.
+XM5 t5 vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=16 ad=5.4p as=6.4p pd=38u ps=45u
+XM5C tail vbpc t5 vdd sg13_lv_pmos w=128u l=1u ng=16 ad=22p as=25p pd=150u ps=170u
 
 * input pair
-* 432 um2 a side for about 0.15 mV of sigma(Vos) from the pair and for low
-* flicker noise. Bulk on vdd: the body effect lifts the sources to about
-* 0.8 V, which keeps the pair saturated over the mirror's 0.43 V at the fast
-* corner and still leaves the tail 0.25 V at the slow one.
-XM1 mir inn tail vdd sg13_lv_pmos w=72u l=6u ng=12 ad=12.2p as=14.3p pd=86.0u ps=100.3u
-XM2 n1 inp tail vdd sg13_lv_pmos w=72u l=6u ng=12 ad=12.2p as=14.3p pd=86.0u ps=100.3u
+* 432 um2 a side for offset and flicker noise, W/L = 48 for weak inversion
+* (gm/Id near 24). Bulk on the sources: with the bulk on vdd the slope
+* factor moved with the supply and so did the summing-node impedance.
+XM1 mir1 inn tail tail sg13_lv_pmos w=144u l=3u ng=24 ad=24p as=26p pd=170u ps=185u
+XM2 n1 inp tail tail sg13_lv_pmos w=144u l=3u ng=24 ad=24p as=26p pd=170u ps=185u
 
-* mirror load
-* Long and in strong inversion (gm/Id near 7, Vgs 0.44 V), since this NMOS
-* has an Early voltage of only 4 to 10 V and the load's gds sets the first
-* stage gain. The low gm/Id also scales down its mismatch and flicker.
-XM3 mir mir vss vss sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XM4 n1 mir vss vss sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* cascoded mirror load
+* The cascodes lift the first-stage gain to the pair's own ro and give the
+* low-impedance node mc4 that takes the compensation capacitor.
+XMC3 mir1 vbnc mc3 vss sg13_lv_nmos w=6u l=0.5u ng=2 ad=1.0p as=1.2p pd=7.4u ps=8.6u
+XMC4 n1 vbnc mc4 vss sg13_lv_nmos w=6u l=0.5u ng=2 ad=1.0p as=1.2p pd=7.4u ps=8.6u
+XM3 mc3 mir1 vss vss sg13_lv_nmos w=3u l=1u ng=1 ad=0.51p as=0.51p pd=3.7u ps=3.7u
+XM4 mc4 mir1 vss vss sg13_lv_nmos w=3u l=1u ng=1 ad=0.51p as=0.51p pd=3.7u ps=3.7u
 
-* second stage, 12 uA
-* Four copies of XM3 at four times its current, so n1 sits at XM3's Vgs and
-* the systematic offset stays near 20 uV at every corner.
-XM6 out n1 vss vss sg13_lv_nmos w=16u l=16u ng=4 ad=2.72p as=3.4p pd=19.4u ps=24.2u
-XM7 out vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=12 ad=4.08p as=4.76p pd=30.7u ps=35.8u
+* cascode gate
+* A stack of an XMC3 copy at its current density on an XM3 copy at a
+* quarter of its density, so mc3 sits a few thermal voltages under the
+* mirror's Vgs and tracks it over process and temperature. A single long
+* diode left XMC3 in triode at the fast corner.
+XMB vbnc vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMBT vbnc vbnc vb1 vss sg13_lv_nmos w=0.8u l=0.5u ng=1 ad=0.27p as=0.27p pd=2.3u ps=2.3u
+XMBB vb1 vb1 vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=0.51p as=0.51p pd=3.7u ps=3.7u
+
+* second stage, about 10 uA
+* XM6 is sized to XM7's current at XM3's Vgs, for a systematic offset under
+* 0.1 mV. XM7 is long for output resistance: at l=2u its supply dependence
+* moved the summing-node impedance by 0.4%.
+XM6 out n1 vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=2.0p as=2.4p pd=14u ps=17u
+XM7 out vbp vdd vdd sg13_lv_pmos w=112u l=8u ng=14 ad=19p as=22p pd=130u ps=150u
 
 * compensation
-* 6 pF Miller cap with 25 kOhm, which puts the zero near the output pole.
-XCC cz out cap_cmim w=63u l=63u
-XRZ n1 cz vss rppd w=0.5u l=48u b=0
+* 2.4 pF from the output into the cascode source mc4 (indirect, or cascode,
+* compensation) with 2 kOhm in series. Plain Miller compensation into n1
+* gave 26 deg at 7 MHz. This gives 63 to 71 deg at 11 to 14 MHz in the
+* integrator loop.
+XCC cz out cap_cmim w=40u l=40u
+XRZ mc4 cz vss rppd w=0.5u l=4u b=0
 .ends ota

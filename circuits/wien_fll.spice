@@ -1,8 +1,9 @@
 * Wien-bridge FLL temperature sensor, top level
 .subckt wien_fll vdd vss en test_mode vtest fout
 
-XBIAS vdd vss en vbp vbn vcm bias
-XINT vdd vss vbp vcm en test_mode vcm sum vint integrator
+XBIAS vdd vss en vbp vbpc vbn vref bias
+XVCM vdd vss en vbp vbpc vref vcm vcm_buffer
+XINT vdd vss vbp vbpc vcm en test_mode vcm sum vint integrator
 XCHOP vss bridge_p bridge_n sum vcm chop chop_b chopper
 XBRIDGE vss drive_p drive_n bridge_p bridge_n wien_bridge
 XZOH vdd vss vint drive_p drive_n vhold zoh
@@ -26,6 +27,7 @@ XW8 vcm vss cparasitic c=35f
 XW9 en vss cparasitic c=30f
 .ends wien_fll
 .include bias.spice
+.include vcm_buffer.spice
 .include integrator.spice
 .include chopper.spice
 .include wien_bridge.spice
