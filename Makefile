@@ -8,15 +8,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= loop
 CORNER ?= typ
 
-.PHONY: setup test pytest signoff sim loop clean
+.PHONY: setup test pytest layout signoff sim loop clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-test: setup pytest signoff
+test: setup pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
 
 # signoff exits non-zero on FAIL or ERROR; its last line is the verdict
 signoff:

@@ -1,0 +1,17 @@
+# Picture of a drawn cell with the kit's layer colours:
+#   klayout -zz -rd gds=build/layout/chopper.gds -rd png=doc/chopper.png -r layout/snapshot.py
+
+import os
+
+import pya as db
+
+WIDTH, HEIGHT = 1200, 460
+
+view = db.LayoutView()
+view.load_layout(gds, "sg13g2")
+view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+view.max_hier()
+view.set_config("grid-visible", "false")
+view.zoom_fit()
+view.save_image(png, WIDTH, HEIGHT)
+print(f"wrote {png}")
