@@ -12,7 +12,6 @@ XS4 bridge_n chop_b sum vss sg13_lv_nmos w=128u l=0.13u ng=32 ad=21.8p as=24.5p 
 * No dummy switches. Sum and ref each always have one switch turning on as
 * its partner turns off, so the channel charges cancel to first order.
 
-* wiring from the bridge, about 100 um each
-XWP bridge_p vss cparasitic c=15f
-XWN bridge_n vss cparasitic c=15f
+* The 15 fF wire loads from the bridge, about 100 um each, belong to the top
+* level: this cell is compared with its layout, which holds no such wire.
 .ends chopper
