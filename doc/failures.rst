@@ -147,3 +147,42 @@ left are the charge injection of the chopper and hold switches, which scales
 with their overdrive, a fixed offset current into the summing node against a
 demodulator gain that scales with VDD, and the drive-to-chop skew. None has
 been isolated yet, so no attempt at the limit is recorded.
+
+Wire loads in the chopper schematic
+-----------------------------------
+LVS of the drawn chopper failed with "the schematic holds ideal elements,
+which can't be drawn: XWP, XWN". The two 15 fF cparasitic loads for the wires
+from the bridge sat inside the chopper subcircuit, and signoff reads the
+kit's cparasitic as an ideal capacitor. They were taken out of
+circuits/chopper.spice. Until the top level carries them, the schematic loop
+runs without those 30 fF on bridge_p and bridge_n.
+
+Bridge straps crossing on one height
+------------------------------------
+The first drawing of the chopper shorted bridge_p to bridge_n (extraction and
+LVS both stopped on "the ports bridge_p and bridge_n are shorted"). The two
+lower switches each reach the bridge bus on the far side of the gap, so their
+Metal2 drain straps crossed the gap in opposite directions at the same height
+and overlapped. Each now crosses on its own half of the strap's height.
+
+Gate contacts outside the poly bar
+----------------------------------
+KLayout's DRC found 8 Cnt.g errors (Cont outside Activ or GatPoly), one at
+each end of every gate bar. The bar was drawn to the outer edges of the outer
+fingers, and the 0.16 um contact over a 0.13 um finger stuck out by 15 nm. The
+bar now runs 0.07 um past the outer contacts.
+
+Via1 at the end of a strap
+--------------------------
+The same run found 16 M2.c1 errors. The Metal2 straps ended at the outer
+stripe's edge, which left the outer Via1 columns without Metal2 endcap. The
+straps now run 0.1 um past the outer pads.
+
+Chopper on resistance at the slow corner
+----------------------------------------
+On the extracted chopper each switch has 19.16 Ohm at the slow corner, 0.045%
+of that corner's 42.9 kOhm bridge resistor, against 0.03%. The switches were
+sized for 19 Ohm against the nominal 64 kOhm. The row chopper_ron in
+signoff/chopper.toml fails there and is left failing. It would need switches
+about 1.5 times wider (with their charge injection), or a chop clock from a
+higher or regulated rail.

@@ -25,7 +25,7 @@ This is the on-die temperature sensor of a microcontroller: a Wien-bridge freque
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, from the CI run (`bash .ci/run`, which calls `signoff run signoff/wien_fll.toml`) on a clean clone on 2026-12-20. The ron figures come from `signoff sim signoff/wien_fll.toml ron --corner ...` at each corner, which CI does not run because no row uses them. Nothing is drawn or extracted yet, and no figure comes from the model, which does not exist yet.
+Figures are from the schematic with estimated wire loads, from the CI run (`bash .ci/run`, which calls `signoff run signoff/wien_fll.toml`) on a clean clone on 2026-12-20. The ron figures come from `signoff sim signoff/wien_fll.toml ron --corner ...` at each corner, which CI does not run because no row uses them. Only the chopper is drawn so far (doc/layout.rst), the loop still simulates the schematic, and no figure comes from the model, which does not exist yet.
 
 | Row | Limit | typ | slow | fast | State |
 |---|---|---|---|---|---|
@@ -111,7 +111,7 @@ On a fresh machine of this kind (ngspice, the IHP kit under /opt/pdk and signoff
     make loop     # simulate the locked loop at the typical corner
     make test     # the measurement tests, then signoff run on every configuration
 
-`make sim BENCH=ota_ac CORNER=slow` runs any one bench at one corner, and `make sim BENCH=ron` the on-resistance fixtures, which no row uses. `bash .ci/run` is what CI runs.
+`make layout` draws the chopper into build/layout (doc/layout.rst), and `make test` does so before signoff. `make sim BENCH=ota_ac CORNER=slow` runs any one bench at one corner, and `make sim BENCH=ron` the on-resistance fixtures, which no row uses. `bash .ci/run` is what CI runs.
 
 ## Layout of the repository
 
@@ -121,5 +121,6 @@ On a fresh machine of this kind (ngspice, the IHP kit under /opt/pdk and signoff
 | benches/ | ngspice benches, and the Python command benches for lock and trim |
 | wienfll/ | measurement code: figures, deck assembly, the trim fit |
 | tests/ | pytest tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures |
+| signoff/ | the sign-off configurations (the loop, and the drawn chopper), the locked limits and the pending list |
+| layout/ | the klayout.db script that draws the chopper from the kit's PCells (`make layout`), and its picture script |
+| doc/ | design review, design failures, layout |
