@@ -67,8 +67,9 @@ Results
 
 ``make layout && signoff run signoff/chopper.toml`` runs KLayout's DRC with
 the kit's deck on one thread, Magic's extraction and netgen, and the
-on-resistance bench on the extracted cell at the three corners. The whole run
-took 12.5 s of wall time.
+on-resistance bench on the extracted cell at the three corners. From an empty
+build folder the two commands took 18 s of wall time, 4 s of it for the
+layout.
 
 ======================================= ==========================================
 Check                                   Result

@@ -86,6 +86,10 @@ def snap(value, grid=0.005):
     return round(value / grid) * grid
 
 
+def microns(value):
+    return f"{snap(value):.3f}u"
+
+
 def shapes_of(device, layer):
     """Boxes of one layer in a placed PCell, left to right."""
     index = device.layout().find_layer(*layer)
@@ -95,12 +99,11 @@ def shapes_of(device, layer):
 
 
 def tap_ring(canvas, x1, y1, x2, y2, width):
-    """ptap1 strips just outside the box, joined at the corners on Metal1."""
-    length_x, length_y = snap(x2 - x1 + 2 * width), snap(y2 - y1)
+    """ptap1 strips just outside the box, joined at the corners on Metal1. Returns the bottom strip's Metal1."""
     for y in (y1 - width, y2):
-        canvas.pcell("ptap1", x1 - width, y, w=f"{length_x}u", l=f"{width}u")
+        canvas.pcell("ptap1", x1 - width, y, w=microns(x2 - x1 + 2 * width), l=microns(width))
     for x in (x1 - width, x2):
-        canvas.pcell("ptap1", x, y1, w=f"{width}u", l=f"{length_y}u")
+        canvas.pcell("ptap1", x, y1, w=microns(width), l=microns(y2 - y1))
 
     # the PCell's Metal1 stops short of its edges
     inset = 0.14
@@ -116,11 +119,11 @@ def tap_ring(canvas, x1, y1, x2, y2, width):
 CHOPPER = {
     "w": 128.0,         # as in circuits/chopper.spice
     "l": 0.13,
-    "fingers": 32,      # 4 um fingers keep the block about square
+    "fingers": 32,
     "row_gap": 1.5,     # active to active between the two rows
     "column_gap": 4.0,  # between the columns, holding the two bridge buses
     "bus": 1.0,         # width of every Metal1 bus
-    "bus_space": 0.7,   # bus to the nearest device Metal1
+    "bus_space": 0.7,   # bus to the active edge of the nearest switch
     "strap": 1.6,       # Metal2 strap over each source and drain
     "strap_margin": 0.2,
     "crossing_space": 0.4,  # between the two Metal2 straps that cross the bridge buses
@@ -132,7 +135,7 @@ CHOPPER = {
 
 
 def switch_params(size):
-    return {"w": f"{size['w']:g}u", "l": f"{size['l']:g}u", "ng": str(size["fingers"]), "model": "sg13_lv_nmos"}
+    return {"w": microns(size["w"]), "l": microns(size["l"]), "ng": str(size["fingers"]), "model": "sg13_lv_nmos"}
 
 
 def chopper_switch(canvas, size):
@@ -141,7 +144,7 @@ def chopper_switch(canvas, size):
     The sources are the outer stripes and those between finger pairs (one more than the drains), on the strap nearer
     the middle of the block; the drains are on the strap nearer the gate. Returns the y spans of the source, drain
     and gate straps and the x span of the Metal2 straps."""
-    width = size["w"] / size["fingers"]
+    finger_width = size["w"] / size["fingers"]
     device = canvas.pcell("nmos", 0, 0, **switch_params(size))
     stripes, fingers = shapes_of(device, METAL1), shapes_of(device, GATPOLY)
     if len(stripes) != size["fingers"] + 1 or len(fingers) != size["fingers"]:
@@ -161,7 +164,7 @@ def chopper_switch(canvas, size):
     # source and drain straps
     margin = size["strap_margin"]
     source = (margin, margin + size["strap"])
-    drain = (width - margin - size["strap"], width - margin)
+    drain = (finger_width - margin - size["strap"], finger_width - margin)
     pad = VIA1_SIZE / 2 + VIA1_MARGIN
     for index, stripe in enumerate(stripes):
         low, high = source if index % 2 == 0 else drain
