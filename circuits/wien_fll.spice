@@ -17,6 +17,9 @@ XDECAP vss vdd vss vss sg13_lv_nmos w=50u l=10u ng=5 m=4 ad=8.5p as=8.5p pd=70u 
 
 * estimated wiring between blocks
 XW1 sum vss cparasitic c=15f
+* bridge outputs to the chopper, about 100 um each
+XW10 bridge_p vss cparasitic c=15f
+XW11 bridge_n vss cparasitic c=15f
 XW3 vint vss cparasitic c=10f
 XW4 vhold vss cparasitic c=10f
 XW5 vctrl vss cparasitic c=10f

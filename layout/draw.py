@@ -117,9 +117,9 @@ def tap_ring(canvas, x1, y1, x2, y2, width):
 # chopper
 
 CHOPPER = {
-    "w": 128.0,         # as in circuits/chopper.spice
+    "w": 192.0,         # as in circuits/chopper.spice
     "l": 0.13,
-    "fingers": 32,
+    "fingers": 48,
     "row_gap": 1.5,     # active to active between the two rows
     "column_gap": 4.0,  # between the columns, holding the two bridge buses
     "bus": 1.0,         # width of every Metal1 bus
