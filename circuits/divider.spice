@@ -2,8 +2,10 @@
 .subckt divider vdd vss clk rst_n drive_p drive_n chop chop_b fout
 
 * Johnson counter: q1 leads q2 by one clock period, 90 degrees of the output
-XFF1 q1 q1_n clk q2_n rst_n vdd vss sg13g2_dfrbp_1
-XFF2 q2 q2_n clk q1 rst_n vdd vss sg13g2_dfrbp_1
+* own clock buffer next to the two flops, so the VCO's clk wire sees one load
+XCK clk_buf clk vdd vss sg13g2_buf_2
+XFF1 q1 q1_n clk_buf q2_n rst_n vdd vss sg13g2_dfrbp_1
+XFF2 q2 q2_n clk_buf q1 rst_n vdd vss sg13g2_dfrbp_1
 
 * Four identical driver chains, so the drive and chop edges see the same
 * delay. Three inversions each, so every chain takes the opposite flop output.

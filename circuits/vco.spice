@@ -78,11 +78,9 @@ XMH n5 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps
 * Long first inverter to keep its shoot-through small on the slow ring edges.
 XBN1 a n5 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
 XBP1 a n5 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
-* The two flops' clocks, the clk wire and the divider see about 30 fF, which
-* this stage drives with edges near 100 ps. With minimum devices here and in
-* the stage before, a and b were nodes of a few fF at high gain while the
-* ring ramps, and the simulator's Newton steps through them flipped the
-* divider's flops between clock edges at looser tolerances (doc/failures.rst).
+* Wider last two stages load a and b, which were nodes of a few fF at high
+* gain on the slow ring ramps. With minimum devices there the simulator
+* flipped the divider's flops between clock edges at reltol 5e-4.
 XBN2 b a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.20p as=0.20p pd=1.88u ps=1.88u
 XBP2 b a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XBN3 out b vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.82p as=0.82p pd=5.48u ps=5.48u
