@@ -1,4 +1,4 @@
-* Current-starved five-stage ring VCO
+* Current-starved three-stage ring VCO
 .subckt vco vdd vss en vctrl out
 
 * enable inverter, long and narrow since it only drives two gates
@@ -39,45 +39,35 @@ XCN nbias vss cap_cmim w=5u l=5u
 
 * ring
 * Starvers 2u/1u and 1u/1u match the mirrors. Inverters are small so the
-* 71 fF MIM load of each node dominates and tracks the cap corner. About
-* 1 uA per stage then gives 2 MHz.
+* 120 fF MIM load of each node dominates and tracks the cap corner. About
+* 1 uA per stage then gives 2 MHz. Three stages rather than five, with 5/3
+* of the load each, give the same tuning curve with 6 instead of 10 slow
+* ramps a period, which the simulator has to follow step by step.
 XP1 p1 pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XI1 n1 n5 p1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XJ1 n1 n5 s1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
+XI1 n1 n3 p1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XJ1 n1 n3 s1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
 XN1 s1 nbias vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XC1 n1 vss cap_cmim w=6.9u l=6.9u
+XC1 n1 vss cap_cmim w=8.95u l=8.95u
 
 XP2 p2 pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XI2 n2 n1 p2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XJ2 n2 n1 s2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
 XN2 s2 nbias vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XC2 n2 vss cap_cmim w=6.9u l=6.9u
+XC2 n2 vss cap_cmim w=8.95u l=8.95u
 
 XP3 p3 pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XI3 n3 n2 p3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XJ3 n3 n2 s3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
 XN3 s3 nbias vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XC3 n3 vss cap_cmim w=6.9u l=6.9u
+XC3 n3 vss cap_cmim w=8.95u l=8.95u
 
-XP4 p4 pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XI4 n4 n3 p4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XJ4 n4 n3 s4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
-XN4 s4 nbias vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XC4 n4 vss cap_cmim w=6.9u l=6.9u
-
-XP5 p5 pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XI5 n5 n4 p5 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XJ5 n5 n4 s5 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
-XN5 s5 nbias vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XC5 n5 vss cap_cmim w=6.9u l=6.9u
-
-* hold n5 high while disabled, so out sits low
-XMH n5 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
+* hold n3 high while disabled, so out sits low
+XMH n3 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
 
 * level restoring
 * Long first inverter to keep its shoot-through small on the slow ring edges.
-XBN1 a n5 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
-XBP1 a n5 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
+XBN1 a n3 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
+XBP1 a n3 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
 * Wider last two stages load a and b, which were nodes of a few fF at high
 * gain on the slow ring ramps. With minimum devices there the simulator
 * flipped the divider's flops between clock edges at reltol 5e-4.
