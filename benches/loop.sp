@@ -21,6 +21,8 @@ xh vdd vio en_src tm_src vt_src fout harness
 .save v(xh.xdut.drive_p) v(xh.xdut.chop) v(xh.xdut.vctrl) v(xh.xdut.vint) i(vsup)
 .csparam supply={vdd}
 .csparam tsettle={tsettle}
+* KLU solves this deck about 10% faster. It breaks .noise, which this deck does not run.
+.options klu
 .tran 5n {tstop}
 
 .control

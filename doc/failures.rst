@@ -147,3 +147,109 @@ left are the charge injection of the chopper and hold switches, which scales
 with their overdrive, a fixed offset current into the summing node against a
 demodulator gain that scales with VDD, and the drive-to-chop skew. None has
 been isolated yet, so no attempt at the limit is recorded.
+
+Divider flops flip between clock edges
+--------------------------------------
+At reltol 5e-4 and chgtol 4e-17 the loop bench locked at 575.9 kHz instead
+of 487.3 kHz. With the divider's flop outputs saved, the flops were seen to
+change state hundreds of ns away from any clock edge, with clock and reset
+steady at their rails (16 such flips in 18 us at typical). So this was not a
+hold race. Each flip happened in one accepted step of 0.5 to 1 ns, just as
+the restorer's first stage (a, after the long 0.3u/2u inverter) started to
+leave its rail on a slow ring ramp. Nodes a and b were a few fF at high
+gain, and the simulator's Newton steps through them reached the flops, which
+then settled in their other state. Runs of 18 us at typical, counting flips
+that were not caused by a clock edge:
+
+============================================== ===============
+Change                                         flips in 18 us
+============================================== ===============
+as built                                       16
+kit clock buffer (buf_2) before the two flops  24
+Schmitt trigger as first stage, and the buffer 10
+MOS capacitors (1u/1u) on a and b, and buffer  0
+b stage 2x, output stage 4x, and the buffer    0
+============================================== ===============
+
+The Schmitt trigger alone also ended in 'timestep too small' at 7.8 us. The
+wider stages were kept (XBN2/XBP2 0.6u/1u, XBN3/XBP3 2.4u/4u), since they add
+no devices and give clock edges near 100 ps, with the kit buffer in the
+divider so the clk wire sees one load. The whole loop at typical then gave
+487.3176 kHz at the project's options and 487.2994 kHz at reltol 5e-4 and
+chgtol 4e-17 (0.004% apart), and with the three-stage ring below
+487.3136 kHz and 487.3049 kHz (0.002% apart).
+
+Where the timepoints go
+-----------------------
+The VCO alone, with an ideal control voltage and supply, takes 691 accepted
+and 300 rejected timepoints per us at the project's options, against about
+980 accepted per us for the whole loop, so the ring and its restorer set
+most of the cost. Adding the flops, the chains, the bridge and the chopper
+raises it to 1,083 per us. Per VCO period the VCO costs about 350 accepted
+timepoints and 1,600 Newton iterations whatever its frequency. Without the
+restorer the ring alone takes 61% of that, about 21 timepoints for each of
+its ten ramps, which is what a smooth ramp needs at reltol 2e-4. Each of
+the three restorer stages takes about as many again on each edge.
+
+Three-stage ring
+----------------
+The ring was cut from five stages to three with the MIM load of each node
+raised from 71 fF to 120 fF, so each ramp takes 5/3 as long and the tuning
+curve stays within 0.7% at every corner (vco bench: 2.23 against 2.22 MHz
+at 0.6 V at typical, 4.13 against 4.12 MHz at 0.9 V at the slow corner,
+0.83 against 0.82 MHz at 0.3 V at the fast one). The VCO alone then needs
+23% fewer Newton iterations per period. The whole loop at typical took
+242,992 iterations (53,520 accepted and 21,153 rejected timepoints) against
+286,787 (61,078 and 26,430) with the five-stage ring and the wider restorer,
+and 261,066 (54,725 and 23,925) as built before either change. It locks at
+487.31 kHz with 41.92 uW (41.59 uW before), 22.8 mV of ripple at the VCO
+input (22.7 mV before) and 24 ps of drive-to-chop skew (29 ps before). The
+VCO's own power at 0.6 V rose from 6.38 to 6.91 uW at the fast corner,
+since the restorer's first stage now sees slower ramps.
+
+With the loop bench as committed (KLU, project options), one ngspice run
+on a machine with four to six other simulations running took 349 s of CPU
+at typical, 576 s at the slow corner and 240 s at the fast one, which is
+6.2, 10.3 and 4.3 s per simulated us (6.9 s mean). The aim of 3 s per us is
+not reached. The cost is now mostly the VCO's ramps and edges at reltol
+2e-4 and chgtol 1e-16, and a looser charge tolerance still stops (below).
+
+Restorer variants that cost more
+--------------------------------
+On the VCO alone (Newton iterations in 10 us at 2.0 MHz), with the wider
+last two stages in place: as kept 32,245; the former minimum stages 30,513;
+first stage at l = 1 um 32,936 and at 0.5 um 33,297; a 1u/1u MOS capacitor
+on a 31,660; a Schmitt trigger as first stage 39,052. In the whole loop the
+Schmitt trigger took 99,993 iterations for 18 us against 85,386 as built.
+None was kept: a high-gain first stage has to follow the ring's slow ramp
+either way, and the Schmitt trigger's regeneration costs Newton iterations.
+
+Split driver output stage
+-------------------------
+The m=5 inv_16 of each chain was written as one PMOS and one NMOS of the
+same total width, each gate driven by its own skewed pre-driver so the
+output devices never conduct together. With the VCO, divider, bridge and
+chopper alone this took 50,438 Newton iterations in 10 us against 50,459
+with the kit inverters, so the shoot-through does not cost timepoints. Not
+kept, since it adds eight devices and changes the matched chains.
+
+Default charge tolerance
+------------------------
+With chgtol at its default the VCO alone needs 2.2 times fewer timepoints
+and runs to its end, and so does the VCO with the two flops. With the four
+driver chains added (no bridge) it ends in 'timestep too small' after 1.2 to
+12 us, wherever the chains' last stage is one m=5 inv_16, five inv_16, one
+inv_16 or an inv_8 m=5. Each time the last accepted steps are 1 to 5 ns long
+with the restorer's first stage half way through its transition, and every
+smaller step fails as well, which points to a model evaluation gone out of
+range rather than a step too long. A local reset buffer for the flops moved
+the stop from 1.2 to 6 us. An extra 30 fF on en ran to the end on that
+reduced circuit, but the loop already has 30 fF on en and still stops at
+2.7 us. This is not mended, so the project's options stay.
+
+KLU
+---
+The loop bench now asks for KLU. On this deck the matrix factor and solve
+take only 5.5% of the transient time (the rest is the PSP model's
+evaluation), so that is all KLU can save. The locked frequency moved from
+487.3136 to 487.3144 kHz with it.
