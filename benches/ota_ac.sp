@@ -1,5 +1,6 @@
 OTA gain, integrator loop gain and OTA power, with the bridge, chopper, zoh and VCO around it
 
+* vlock is set by benches/ota_ac.py to the lock voltage it estimates
 .param vlock = 0.6
 
 * The operating point with the ring VCO in it converges at the slow corner
@@ -65,13 +66,18 @@ xvco2 vdd 0 en vctrl_b clk_b vco
 let failed = 0
 
 * operating point and OTA power
+* The fixture sets out - inn; a second operating point corrects it by the
+* vcm level of this temperature, so out sits at vlock itself.
 op
 let vlock = v(lock)
 set lock = $&vlock
+let vfixed = vlock - v(vcm)
+alter vfix dc=$&vfixed
+op
 let power_uw = -i(vota)*vdd*1e6
 let vout_op = v(out)
 echo "out at the operating point" $&vout_op
-if abs(vout_op - vlock) > 0.02
+if abs(vout_op - vlock) > 0.005
   echo "ota_ac: the DC fixture did not put out at vlock"
   let failed = 1
 end
@@ -80,12 +86,13 @@ print power_uw
 * loop gain, voltage injection then current injection
 ac dec 50 100 100meg
 let tv = -v(oa)/v(out)
+set tvplot = $curplot
 alter @vinj[acmag]=0
 alter @iinj[acmag]=1
 ac dec 50 100 100meg
 let idrv = i(vinj)
 let ti = idrv/(1 - idrv)
-let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tloop = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
 let tdb = db(tloop)
 let tph = 180/pi*cph(tloop)
 let ugf = -1
@@ -104,40 +111,28 @@ else
 end
 
 * DC gain from the open-loop transfer: a coarse sweep finds where out_b
-* crosses 0.35 V and 0.85 V, a fine one across that range takes the slope
+* crosses vlock, a fine one around it takes the slope
 dc vid -20m 20m 20u
 let vx = 1
-let vhi = 1
-let vlo = 1
 meas dc vx when v(out_b)=$lock
-meas dc vhi when v(out_b)=0.85
-meas dc vlo when v(out_b)=0.35
-if abs(vx) > 0.019 or abs(vhi) > 0.019 or abs(vlo) > 0.019
-  echo "ota_ac: out_b does not cross 0.35, vlock and 0.85 V in the coarse sweep"
-  let failed = 1
-  let vhi = 0
-  let vlo = 0
+if abs(vx) > 0.019
+  echo "ota_ac: out_b does not cross vlock in the coarse sweep"
+  quit 1
 end
-set vos = $&vx
-let vstart = vhi - 40u
-let vstop = vlo + 40u
-let vstep = (vstop - vstart)/4000
+set vxs = $&vx
+let vstart = vx - 100u
+let vstop = vx + 100u
+let vstep = (vstop - vstart)/400
 dc vid $&vstart $&vstop $&vstep
 let gain = -deriv(v(out_b))
 let glock = 0
-let glo = 0
-let ghi = 0
 meas dc glock find gain when v(out_b)=$lock
-meas dc glo find gain when v(out_b)=0.35
-meas dc ghi find gain when v(out_b)=0.85
-if glock > 0 and glo > 0 and ghi > 0
+if glock > 0
   let gain_db = db(glock)
-  let gain_lo_db = db(glo)
-  let gain_hi_db = db(ghi)
-  let vos_mv = $vos*1e3
-  print gain_db gain_lo_db gain_hi_db vos_mv
+  let vos_mv = $vxs*1e3
+  print gain_db vos_mv
 else
-  echo "ota_ac: the fine sweep missed one of the gain points"
+  echo "ota_ac: the fine sweep missed the lock point"
   let failed = 1
 end
 

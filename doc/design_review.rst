@@ -1,8 +1,10 @@
 Design review
 =============
 
-The plan was reviewed by people who had no part in it, working concrete cases
-through it by hand. Each finding below is the project's own summary: the case
+The plan was reviewed twice before design work, each time by reviewers given
+only the requirements and the plan, who worked concrete cases through it by
+hand. The second review took the corrected plan and the measured state of the
+first circuit (R12 to R16). Each finding below is the project's own summary: the case
 that fails, how bad it is, what the design does about it, and the bench or run
 that shows it. Severity is high where a specification row fails, medium where
 its margin goes, low where only a later part is affected.
@@ -117,3 +119,54 @@ its margin goes, low where only a later part is affected.
        because from 1.08 V it would halve the switch overdrive.
      - loop bench prints the drive-to-chop skew; supply bench measures the
        total
+   * - R12
+     - A lock bench whose reference run starts from its own run from en
+       passes a loop that never released or sits at a rail: at the fast
+       corner a loop held at its 0.55 V preset reads as settled and 0%.
+     - high
+     - The lock bench fails when vctrl at 150 us is within 20 mV of the en
+       preset or of a rail, and its reference run starts at least 1% off
+       its own estimate, on the far side from the preset.
+     - lock bench; a copy with the release held off, run once and recorded
+       in doc/failures.rst
+   * - R13
+     - A termination ratio of 100 alone does not hold the supply row: the
+       lock moves by -R_t/(2R), and a tenth of a 0.6% shift over the supply
+       range is already 0.8 C/V.
+     - high
+     - Each input's impedance is held below 1/100 of that corner's 6R/5,
+       and its change over 1.08 to 1.32 V is held to 1.3% (0.8% at slow)
+       by a cascoded constant-gm bias, a faster OTA (C_int 50 pF, GBW 11 to
+       14 MHz) and a two-stage vcm follower.
+     - zterm bench at every corner and both supplies, with goals on the
+       ratio (136 to 216) and on the supply share (0.02 to 0.04 C/V)
+   * - R14
+     - A settling check on the last two windows passes unsettled figures
+       and fails settled ones: on an exponential tail the last difference
+       D leaves the figure 2.5 to 7 D from its final value.
+     - high
+     - Three equal windows of whole bridge periods, shrinking differences,
+       a geometric extrapolation, and a limit on its correction of 0.006%
+       (trim) and 0.003% (supply).
+     - the settling code's tests; every near-lock bench prints its
+       correction
+   * - R15
+     - A flipped voltage follower at vcm sources only its bias current, but
+       the reference node must source one bridge half's peak current, up
+       to 7 uA at the slow corner.
+     - medium
+     - vcm comes from a two-stage follower whose cascoded output source
+       carries about 10 uA (12 units) and whose NMOS sinks; its output
+       impedance at f_b is 348 Ohm at typical and 377 Ohm at slow.
+     - zterm bench (reference-node impedance); loop bench power row
+   * - R16
+     - Halving the cost per microsecond does not meet the CI budget, and
+       one trim bench at a corner would run 16 to 84 minutes as one job.
+     - medium
+     - Each trim temperature is its own ngspice run, every near-lock run
+       starts at the bench's own lock estimate, the divider's race and the
+       VCO's five-stage ring were mended (6.9 s of CPU per simulated us as
+       the mean over the corners, from 5 to 16 s), and CI prints its CPU
+       table with the total.
+     - CPU table in the README, from the CI run
+

@@ -182,10 +182,10 @@ Chopper on resistance at the slow corner
 ----------------------------------------
 On the extracted chopper each switch has 19.16 Ohm at the slow corner, 0.045%
 of that corner's 42.9 kOhm bridge resistor, against 0.03%. The switches were
-sized for 19 Ohm against the nominal 64 kOhm. The row chopper_ron in
-signoff/chopper.toml fails there and is left failing. It would need switches
-about 1.5 times wider (with their charge injection), or a chop clock from a
-higher or regulated rail.
+sized for 19 Ohm against the nominal 64 kOhm. The switches were widened to
+192 um (48 fingers), and the extracted chopper now gives 0.0298% at the slow
+corner (`signoff run signoff/chopper.toml`). Their charge injection grows
+by the same factor, which the supply row has to show.
 
 Divider flops flip between clock edges
 --------------------------------------
@@ -292,3 +292,73 @@ The loop bench now asks for KLU. On this deck the matrix factor and solve
 take only 5.5% of the transient time (the rest is the PSP model's
 evaluation), so that is all KLU can save. The locked frequency moved from
 487.3136 to 487.3144 kHz with it.
+
+Integrator inputs were no virtual grounds
+-----------------------------------------
+The first integrator showed 5.8 to 6.3 kOhm at the summing node and 3.3 to
+4.8 kOhm at the reference node at the locked frequency, against about
+770 Ohm (typical) and 480 Ohm (slow) for a ratio of 100 to the bridge's 6R/5.
+The OTA's unity-gain frequency was only about 1 MHz, and the reference node
+rested on a flipped voltage follower with 7 to 10 kOhm. The summing node's
+impedance is 1/(2 pi GBW C_int), so C_int went to 50 pF and the OTA to a
+GBW of 11 to 14 MHz, and the reference node got its own two-stage follower.
+The zterm bench now gives 384, 338 and 521 Ohm at the summing node and 348,
+377 and 506 Ohm at the reference node (typ, slow, fast), ratios of 136 to
+216, and the locked frequency at typical rose from 487.3 to 505.6 kHz, the
+shift that the finite termination had caused.
+
+Bias current moved 9% with the supply
+-------------------------------------
+With the impedances low enough, they still changed by 6 to 12% between 1.08
+and 1.32 V, against the 1.3% (0.8% at slow) allowed. A unit mirror of vbp
+gave 9.5% more current at 1.32 V than at 1.08 V, most of it from the beta
+multiplier itself, whose PMOS and NMOS pairs saw different drain voltages.
+Cascoding both mirrors of the core (wide swing on the PMOS side, the K-side
+NMOS only), the OTA and buffer tails and the buffer's output source from the
+new vbpc line, tying both input pairs' bulks to their sources (with the bulk
+on vdd the slope factor followed the supply), making the OTA's second-stage
+source l=8u and the core's NMOS l=6u brought the change to 0.3 to 0.8%.
+One intermediate netlist reused a node name of the vcm divider inside the
+core and gave a wrong, supply-independent core; the figures above are from
+the corrected netlist.
+
+Cascoded bias core stalled at start-up
+--------------------------------------
+With the NMOS cascode's gate (vbnc) fed from vbp, the start-up current only
+charged vbn while the cascode stayed off, and after the 100 us supply ramp
+the core sat at 4% of its current (startup bench, typical). vbnc now also
+gets tens of nA from a weak device that runs whenever en is high, and the
+start-up device was made eight times wider because vbp carries about 30 pF
+of mirror gates. The startup bench gives 99.6% at typical.
+
+OTA phase margin with a fast first stage
+----------------------------------------
+Plain Miller compensation into the first stage's output gave 26 deg at
+7 MHz in the integrator loop: the output pole (XM6 at 10 uA into about 4 pF
+of the summing node's capacitance seen through C_int and the hold capacitor)
+sat at the unity-gain frequency. The capacitor now goes to the source of the
+output-side NMOS cascode (indirect compensation), which gives 63 to 71 deg at
+11 to 14 MHz (scratch runs of ota_ac at the three corners).
+
+OTA cascode bias in triode at the fast corner
+---------------------------------------------
+A single long diode for the NMOS cascode gate sat 0.48 V at the fast corner,
+where the mirror's Vgs is only 0.28 V, so the cascode was in triode and the
+gain fell to 57 dB. The gate now comes from a stack of a cascode copy on a
+mirror copy at a quarter of its current density, which tracks the mirror.
+
+vcm buffer phase margin
+-----------------------
+The first two-stage vcm follower had 34 to 36 deg with the vcm line's load
+(the OTA's 432 um2 input gate, the chopper and C_ref). A 20 kOhm nulling
+resistor with 0.6 pF gives 70 to 75 deg at 8 to 14 MHz.
+
+Supply sensitivity with the new integrator
+------------------------------------------
+With both inputs terminated, the supply bench at typical gives 506.86 kHz at
+1.08 V and 503.44 kHz at 1.32 V, 9.1 C/V. The termination itself accounts
+for only 0.02 to 0.04 C/V (zterm bench), so another mechanism dominates,
+and it falls with the supply. `python3 tools/supply_diagnostics.py` runs the
+supply bench with one part made ideal at a time to find it; its record is in
+doc/supply_diagnostics.md.
+
