@@ -15,11 +15,19 @@ METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
 
 # rules the helpers keep, in um
 CONT_SIZE, CONT_SPACE = 0.16, 0.18
 VIA1_SIZE, VIA1_SPACE = 0.19, 0.22
 VIA1_MARGIN = 0.06      # Metal1 and Metal2 around a via, enough for either side's endcap rule
+VIA2_SIZE, VIA2_SPACE = 0.19, 0.22
 POLY_CONT_MARGIN = 0.07
 
 
@@ -76,10 +84,16 @@ class Canvas:
     def metal2(self, x1, y1, x2, y2):
         return self.box(METAL2, x1, y1, x2, y2)
 
-    def label(self, net, x1, y1, x2, y2):
-        """A port on Metal1: pin shape and text, in the top cell."""
-        shape = self.box(METAL1_PIN, x1, y1, x2, y2)
-        self.cell.shapes(self.layout.layer(*METAL1_TEXT)).insert(db.DText(net, db.DTrans(shape.center())))
+    def via2(self, x1, y1, x2, y2):
+        self.array(VIA2, VIA2_SIZE, VIA2_SPACE, VIA1_MARGIN, x1, y1, x2, y2)
+
+    def metal3(self, x1, y1, x2, y2):
+        return self.box(METAL3, x1, y1, x2, y2)
+
+    def label(self, net, x1, y1, x2, y2, pin=METAL1_PIN, text=METAL1_TEXT):
+        """A port on Metal1 (or the metal given): pin shape and text, in the top cell."""
+        shape = self.box(pin, x1, y1, x2, y2)
+        self.cell.shapes(self.layout.layer(*text)).insert(db.DText(net, db.DTrans(shape.center())))
 
 
 def snap(value, grid=0.005):
@@ -91,22 +105,25 @@ def microns(value):
 
 
 def shapes_of(device, layer):
-    """Boxes of one layer in a placed PCell, left to right."""
+    """Boxes of one layer in a placed PCell, left to right; the pmos PCell draws some of them twice."""
     index = device.layout().find_layer(*layer)
     if index is None:
         return []
-    return sorted((shape.dbox for shape in device.each_shape(index) if shape.is_box()), key=lambda box: box.left)
+    boxes = {str(shape.dbox): shape.dbox for shape in device.each_shape(index) if shape.is_box()}
+    return sorted(boxes.values(), key=lambda box: box.left)
 
 
 def tap_ring(canvas, x1, y1, x2, y2, width):
     """ptap1 strips just outside the box, joined at the corners on Metal1. Returns the bottom strip's Metal1."""
     for y in (y1 - width, y2):
         canvas.pcell("ptap1", x1 - width, y, w=microns(x2 - x1 + 2 * width), l=microns(width))
+    # The side strips stop short of the corners: abutted, the two PCells' contact arrays came 0.155 um apart (Cnt.b).
+    gap = 0.5
     for x in (x1 - width, x2):
-        canvas.pcell("ptap1", x, y1, w=microns(width), l=microns(y2 - y1))
+        canvas.pcell("ptap1", x, y1 + gap, w=microns(width), l=microns(y2 - y1 - 2 * gap))
 
-    # the PCell's Metal1 stops short of its edges
-    inset = 0.14
+    # the PCell's Metal1 stops short of its ends
+    inset = 0.08
     canvas.metal1(x1 - width + inset, y1 - width + inset, x2 + width - inset, y1 - inset)
     canvas.metal1(x1 - width + inset, y2 + inset, x2 + width - inset, y2 + width - inset)
     canvas.metal1(x1 - width + inset, y1 - width + inset, x1 - inset, y2 + width - inset)
@@ -245,12 +262,254 @@ def chopper(layout, size=CHOPPER):
     return cell
 
 
+# analog blocks: rows of devices, each over a channel of Metal2 tracks, joined by Metal3 trunks at the left edge
+
+ROWS = {
+    "gap": 1.2,             # between devices in a row
+    "track": 0.42,          # Metal2 track width
+    "pitch": 0.8,           # of tracks and of trunks
+    "channel_top": 0.8,     # active bottom to the nearest track
+    "row_space": 1.5,       # top of a row to the next channel
+    "drop": 0.2,            # Metal1 from a stripe down to its track
+    "jumper": 0.31,         # Metal3 from a pad down to its track
+    "well_margin": 0.6,
+    "tap": 1.0,             # ntap1 and ptap1 strips; the ntap1 no narrower, for NBL.a
+    "well_strip": 1.35,     # active top to the ntap1 along the top of a PMOS row, past the gate straps
+    "segment_pitch": 2.0,   # rppd segments of one resistor
+    "mim_side": 2.5,        # room for the top plate's via stack beside a MIM
+    "ring_space": 2.0,
+    "ring_width": 1.0,
+}
+
+PAD = VIA1_SIZE + 2 * VIA1_MARGIN
+
+
+def stacked_pad(canvas, x, y):
+    """Via1 and Via2 on one spot over a Metal1 shape that the caller has drawn; Metal2 tall enough for its area rule."""
+    half = PAD / 2
+    canvas.metal2(snap(x - half), snap(y - 0.3), snap(x + half), snap(y + 0.3))
+    canvas.via1(snap(x - half), snap(y - half), snap(x + half), snap(y + half))
+    canvas.via2(snap(x - half), snap(y - half), snap(x + half), snap(y + half))
+    return snap(y + half)
+
+
+def mos(canvas, x, base, kind, w, l, fingers, drain, gate, source):
+    """One PCell with a gate bar above it; every stripe drops to the channel below, sources on the even ones."""
+    params = {"w": microns(w), "l": microns(l), "ng": str(fingers), "model": f"sg13_lv_{kind}"}
+    device = canvas.pcell(kind, x, base, **params)
+    stripes, poly = shapes_of(device, METAL1), shapes_of(device, GATPOLY)
+    if len(stripes) != fingers + 1 or len(poly) != fingers:
+        raise RuntimeError(f"the {kind} PCell drew {len(stripes)} stripes and {len(poly)} fingers")
+    centres = [x + finger.center().x for finger in poly]
+
+    endcap = base + poly[0].top
+    reach = CONT_SIZE / 2 + POLY_CONT_MARGIN
+    canvas.box(GATPOLY, snap(centres[0] - reach), snap(endcap), snap(centres[-1] + reach), snap(endcap + 0.38))
+    contact_y = snap(endcap + 0.11)
+    for centre in centres:
+        canvas.box(CONT, snap(centre - CONT_SIZE / 2), contact_y, snap(centre + CONT_SIZE / 2), contact_y + CONT_SIZE)
+    strap = (snap(contact_y - 0.04), snap(contact_y + 0.56))
+    canvas.metal1(snap(centres[0] - 0.3), strap[0], snap(centres[-1] + 0.3), strap[1])
+    pad_top = stacked_pad(canvas, centres[0], (strap[0] + strap[1]) / 2)
+
+    drops = [(gate, centres[0], pad_top, METAL3)]
+    for index, stripe in enumerate(stripes):
+        drops.append((source if index % 2 == 0 else drain, x + stripe.center().x, base, METAL1))
+    return drops, stripes[-1].right + 0.07, strap[1]
+
+
+def resistor(canvas, x, base, w, l, segments, first, last, pitch):
+    """rppd segments in series, joined alternately at the top and the bottom; first is segment 0's bottom end."""
+    length = snap(l / segments)
+    lift = 0.7
+    ends = []
+    for index in range(segments):
+        device = canvas.pcell("rppd", x + 0.2 + index * pitch, base + lift, w=microns(w), l=microns(length), b="0")
+        pads = sorted(shapes_of(device, METAL1), key=lambda box: box.bottom)
+        ends.append([pad.moved(db.DVector(x + 0.2 + index * pitch, base + lift)) for pad in (pads[0], pads[-1])])
+    for index in range(segments - 1):
+        left, right = ends[index][1 - index % 2], ends[index + 1][1 - index % 2]
+        canvas.metal1(snap(left.left), snap(left.bottom), snap(right.right), snap(left.top))
+
+    bottom = ends[0][0]
+    drops = [(first, bottom.center().x, bottom.bottom, METAL1)]
+    top = ends[-1][1].top
+    if segments % 2 == 0:
+        end = ends[-1][0]
+        drops.append((last, end.center().x, end.bottom, METAL1))
+    else:
+        end = ends[-1][1]
+        canvas.metal1(snap(end.left), snap(end.bottom), snap(end.right), snap(end.top + 0.6))
+        pad_top = stacked_pad(canvas, end.center().x, end.top + 0.3)
+        drops.append((last, end.center().x, pad_top, METAL3))
+        top = end.top + 0.6
+    return drops, (segments - 1) * pitch + 0.9, top
+
+
+def mim(canvas, x, base, w, l, top_plate, bottom_plate, side):
+    """cmim with its bottom plate brought down through a Metal5 tab and its top plate out to one side."""
+    origin_x, origin_y = x + side + 0.6, base + 2.5
+    canvas.pcell("cmim", origin_x, origin_y, w=microns(w), l=microns(l))
+
+    middle = snap(origin_x + w / 2)
+    canvas.box(METAL5, middle - 0.5, base, middle + 0.5, origin_y - 0.5)
+    canvas.pcell("via_stack", middle, base + 0.5, b_layer="Metal3", t_layer="Metal5", vn_columns=2, vn_rows=2)
+
+    stack_x, stack_y = x + 0.82, snap(origin_y + l / 2)
+    canvas.pcell("via_stack", stack_x, stack_y, b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
+    canvas.box(TOPMETAL1, stack_x, stack_y - 0.82, origin_x + 0.5, stack_y + 0.82)
+    drops = [(bottom_plate, middle, base + 0.8, METAL3), (top_plate, stack_x, stack_y + 0.3, METAL3)]
+    return drops, side + w + 1.2, origin_y + l + 0.6
+
+
+def tap(canvas, x, base, kind, height, net):
+    canvas.pcell(kind, x, base, w=microns(ROWS["tap"]), l=microns(height))
+    return [(net, x + ROWS["tap"] / 2, base + 0.18, METAL1)], ROWS["tap"], base + height
+
+
+def row_height(items):
+    """Tallest finger, for the row's tap strip and well."""
+    heights = [item[1] / item[3] for item in items if item[0] in ("nmos", "pmos")]
+    return max(heights + [1.0])
+
+
+def draw_row(canvas, base, items, tracks, x0, track_starts, rules=ROWS):
+    """Places the items left to right from x0 with their active bottoms at base and drops every terminal to its
+    track below. Returns the right edge, the top and the y of each track's middle."""
+    drops, x, top = [], x0, base
+    height = row_height(items)
+    for kind, *args in items:
+        if kind in ("nmos", "pmos"):
+            placed = mos(canvas, x, base, kind, *args)
+        elif kind == "rppd":
+            placed = resistor(canvas, x, base, *args, rules["segment_pitch"])
+        elif kind == "cmim":
+            placed = mim(canvas, x, base, *args, rules["mim_side"])
+        elif kind == "ntap1":
+            placed = tap(canvas, x, base, kind, snap(height + rules["well_strip"]), *args)
+        else:
+            placed = tap(canvas, x, base, kind, snap(height), *args)
+        drops += placed[0]
+        x = snap(x + placed[1] + rules["gap"])
+        top = max(top, placed[2])
+    right = x - rules["gap"]
+
+    half, middles = rules["track"] / 2, {}
+    for index, net in enumerate(tracks):
+        middle = snap(base - rules["channel_top"] - index * rules["pitch"] - half)
+        middles[net] = middle
+        canvas.metal2(track_starts.get(net, x0 - 0.5), middle - half, snap(right + 0.3), middle + half)
+
+    for net, x, y, layer in drops:
+        middle = middles[net]
+        pad = (snap(x - PAD / 2), middle - half, snap(x + PAD / 2), middle + half)
+        if layer == METAL1:
+            canvas.metal1(snap(x - rules["drop"] / 2), middle, snap(x + rules["drop"] / 2), snap(y))
+            canvas.metal1(*pad)
+            canvas.via1(*pad)
+        else:
+            canvas.metal3(pad[0], pad[1], pad[2], snap(y))
+            canvas.via2(*pad)
+    return right, top, middles
+
+
+def analog_block(layout, name, size, rules=ROWS):
+    """Rows from the bottom up, every net that is in more than one row on a trunk at the left, a ptap ring round it
+    all that the ground trunk reaches, and each port labelled on its first track."""
+    cell = layout.create_cell(name)
+    canvas = Canvas(cell)
+    pitch, half = rules["pitch"], rules["track"] / 2
+    trunk_x = {net: snap(0.5 + index * pitch) for index, net in enumerate(size["trunks"])}
+    track_starts = {net: snap(x - PAD / 2) for net, x in trunk_x.items()}
+    x0 = snap(len(size["trunks"]) * pitch + 1.5)
+
+    base, right, first_track, tracks_of = 0.0, x0, None, {}
+    for items, tracks, well in size["rows"]:
+        base = snap(base + rules["channel_top"] + len(tracks) * pitch)
+        first_track = first_track if first_track is not None else base - rules["channel_top"] - len(tracks) * pitch
+        row_right, top, middles = draw_row(canvas, base, items, tracks, x0, track_starts, rules)
+        for net, middle in middles.items():
+            tracks_of.setdefault(net, []).append(middle)
+        if well:
+            # the row ends in an ntap1; a second one along the top keeps every P+ Activ within LU.a's 20 um
+            strip = snap(base + row_height(items) + rules["well_strip"])
+            canvas.pcell("ntap1", x0, strip, w=microns(row_right - x0), l=microns(rules["tap"]))
+            canvas.metal1(snap(row_right - rules["tap"] + 0.08), strip - 0.5, snap(row_right - 0.08), strip + 0.5)
+            top = strip + rules["tap"]
+            margin = rules["well_margin"]
+            canvas.box(NWELL, x0 - margin, snap(base - margin), snap(row_right + margin), snap(top + margin))
+        right = max(right, row_right)
+        base = snap(top + rules["row_space"])
+    top = base - rules["row_space"]
+
+    space, width = rules["ring_space"], rules["ring_width"]
+    ring = tap_ring(canvas, -space, snap(first_track - space), snap(right + space), snap(top + space), width)
+    ring_middle = snap((ring[1] + ring[3]) / 2)
+    canvas.metal1(snap(trunk_x[size["ground"]] - PAD / 2), ring[1], snap(trunk_x[size["ground"]] + PAD / 2), ring[3])
+    stacked_pad(canvas, trunk_x[size["ground"]], ring_middle)
+    tracks_of[size["ground"]].append(ring_middle)
+
+    for net, x in trunk_x.items():
+        middles = tracks_of[net]
+        canvas.metal3(snap(x - PAD / 2), min(middles) - half, snap(x + PAD / 2), max(middles) + half)
+        for middle in middles:
+            canvas.via2(snap(x - PAD / 2), middle - half, snap(x + PAD / 2), middle + half)
+
+    for net in size["ports"]:
+        middle = tracks_of[net][0]
+        canvas.label(net, x0 - 0.5, middle - half, x0 + 0.5, middle + half, METAL2_PIN, METAL2_TEXT)
+    return cell
+
+
+# OTA
+
+OTA = {
+    "rows": [
+        # mirror, cascodes, cascode bias, second stage, zero resistor, compensation
+        ([("nmos", 6.0, 0.5, 2, "mir1", "vbnc", "mc3"), ("nmos", 6.0, 0.5, 2, "n1", "vbnc", "mc4"),
+          ("nmos", 3.0, 1.0, 1, "mc3", "mir1", "vss"), ("nmos", 3.0, 1.0, 1, "mc4", "mir1", "vss"),
+          ("nmos", 0.8, 0.5, 1, "vbnc", "vbnc", "vb1"), ("nmos", 4.0, 1.0, 1, "vb1", "vb1", "vss"),
+          ("nmos", 5.0, 1.0, 2, "out", "n1", "vss"), ("ptap1", "vss"),
+          ("rppd", 0.5, 4.0, 1, "mc4", "cz"), ("cmim", 40.0, 40.0, "cz", "out")],
+         ["vss", "mc3", "mc4", "mir1", "n1", "vbnc", "vb1", "out", "cz"], None),
+        # input pair, two rows of 6-finger units crossed as BAAB over ABBA, a dummy finger at each end
+        ([("pmos", 6.0, 3.0, 1, "tail", "tail", "tail"),
+          ("pmos", 36.0, 3.0, 6, "n1", "inp", "tail"), ("pmos", 36.0, 3.0, 6, "mir1", "inn", "tail"),
+          ("pmos", 36.0, 3.0, 6, "mir1", "inn", "tail"), ("pmos", 36.0, 3.0, 6, "n1", "inp", "tail"),
+          ("pmos", 6.0, 3.0, 1, "tail", "tail", "tail"), ("ntap1", "tail")],
+         ["tail", "mir1", "n1", "inn", "inp"], "tail"),
+        ([("pmos", 6.0, 3.0, 1, "tail", "tail", "tail"),
+          ("pmos", 36.0, 3.0, 6, "mir1", "inn", "tail"), ("pmos", 36.0, 3.0, 6, "n1", "inp", "tail"),
+          ("pmos", 36.0, 3.0, 6, "n1", "inp", "tail"), ("pmos", 36.0, 3.0, 6, "mir1", "inn", "tail"),
+          ("pmos", 6.0, 3.0, 1, "tail", "tail", "tail"), ("ntap1", "tail")],
+         ["tail", "mir1", "n1", "inn", "inp"], "tail"),
+        # tail and cascode bias source
+        ([("pmos", 32.0, 2.0, 16, "t5", "vbp", "vdd"), ("pmos", 128.0, 1.0, 16, "tail", "vbpc", "t5"),
+          ("pmos", 2.0, 2.0, 1, "vbnc", "vbp", "vdd"), ("ntap1", "vdd")],
+         ["vdd", "vbp", "t5", "tail", "vbpc", "vbnc"], "vdd"),
+        # second-stage source
+        ([("pmos", 112.0, 8.0, 14, "out", "vbp", "vdd"), ("ntap1", "vdd")],
+         ["vdd", "vbp", "out"], "vdd"),
+    ],
+    "trunks": ["vss", "out", "vbnc", "mir1", "n1", "tail", "inn", "inp", "vdd", "vbp"],
+    "ground": "vss",
+    "ports": ["vdd", "vss", "vbp", "vbpc", "inp", "inn", "out"],
+}
+
+
+def ota(layout, size=OTA):
+    return analog_block(layout, "ota", size)
+
+
 def main():
     layout = new_layout()
     chopper(layout)
+    ota(layout)
     os.makedirs(OUT, exist_ok=True)
     for cell in layout.top_cells():
-        layout.write(os.path.join(OUT, f"{cell.name}.gds"), db.SaveLayoutOptions())
+        options = db.SaveLayoutOptions()
+        options.select_cell(cell.cell_index())
+        layout.write(os.path.join(OUT, f"{cell.name}.gds"), options)
         print(f"wrote {OUT}/{cell.name}.gds")
 
 

@@ -1,11 +1,12 @@
-# Picture of a drawn cell with the kit's layer colours:
+# Picture of a drawn cell with the kit's layer colours (width and height in pixels are optional):
 #   klayout -zz -rd gds=build/layout/chopper.gds -rd png=doc/chopper.png -r layout/snapshot.py
 
 import os
 
 import pya as db
 
-WIDTH, HEIGHT = 1200, 460
+WIDTH = int(globals().get("width", 1200))
+HEIGHT = int(globals().get("height", 460))
 
 view = db.LayoutView()
 view.load_layout(gds, "sg13g2")
