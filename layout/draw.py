@@ -349,7 +349,8 @@ def resistor(canvas, x, base, w, l, segments, first, last, pitch):
 def mim(canvas, x, base, w, l, top_plate, bottom_plate, side):
     """cmim with its bottom plate brought down through a Metal5 tab and its top plate out to one side."""
     origin_x, origin_y = x + side + 0.6, base + 2.5
-    canvas.pcell("cmim", origin_x, origin_y, w=microns(w), l=microns(l))
+    device = canvas.pcell("cmim", origin_x, origin_y, w=microns(w), l=microns(l))
+    plate = shapes_of(device, TOPMETAL1)[0]
 
     middle = snap(origin_x + w / 2)
     canvas.box(METAL5, middle - 0.5, base, middle + 0.5, origin_y - 0.5)
@@ -357,7 +358,8 @@ def mim(canvas, x, base, w, l, top_plate, bottom_plate, side):
 
     stack_x, stack_y = x + 0.82, snap(origin_y + l / 2)
     canvas.pcell("via_stack", stack_x, stack_y, b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
-    canvas.box(TOPMETAL1, stack_x, stack_y - 0.82, origin_x + 0.5, stack_y + 0.82)
+    # the PCell insets the top plate's TopMetal1 by an amount that depends on the size
+    canvas.box(TOPMETAL1, stack_x, stack_y - 0.82, snap(origin_x + plate.left + 1.0), stack_y + 0.82)
     drops = [(bottom_plate, middle, base + 0.8, METAL3), (top_plate, stack_x, stack_y + 0.3, METAL3)]
     return drops, side + w + 1.2, origin_y + l + 0.6
 
@@ -501,10 +503,43 @@ def ota(layout, size=OTA):
     return analog_block(layout, "ota", size)
 
 
+# vcm buffer
+
+VCM_BUFFER = {
+    "rows": [
+        # mirror, output sink, off-state pull-downs, the inverter's nmos, zero resistor, compensation
+        ([("nmos", 2.0, 1.0, 1, "mir", "mir", "vss"), ("nmos", 2.0, 1.0, 1, "n1", "mir", "vss"),
+          ("nmos", 18.0, 1.0, 6, "vcm", "n1", "vss"), ("nmos", 0.5, 0.13, 1, "n1", "en_b", "vss"),
+          ("nmos", 0.5, 0.13, 1, "vcm", "en_b", "vss"), ("nmos", 0.74, 0.13, 1, "en_b", "en", "vss"),
+          ("ptap1", "vss"), ("rppd", 0.5, 80.0, 2, "n1", "cz"), ("cmim", 20.0, 20.0, "cz", "vcm")],
+         ["vss", "mir", "n1", "vcm", "en_b", "en", "cz"], None),
+        # input pair as ABBA in 2-finger units, a dummy finger at each end
+        ([("pmos", 4.0, 1.0, 1, "tail", "tail", "tail"),
+          ("pmos", 8.0, 1.0, 2, "mir", "vcm", "tail"), ("pmos", 8.0, 1.0, 2, "n1", "vref", "tail"),
+          ("pmos", 8.0, 1.0, 2, "n1", "vref", "tail"), ("pmos", 8.0, 1.0, 2, "mir", "vcm", "tail"),
+          ("pmos", 4.0, 1.0, 1, "tail", "tail", "tail"), ("ntap1", "tail")],
+         ["tail", "mir", "n1", "vcm", "vref"], "tail"),
+        # tail, output source and their cascodes, the inverter's pmos
+        ([("pmos", 12.0, 2.0, 6, "t5", "vbp", "vdd"), ("pmos", 48.0, 1.0, 6, "tail", "vbpc", "t5"),
+          ("pmos", 24.0, 2.0, 12, "t7", "vbp", "vdd"), ("pmos", 96.0, 1.0, 12, "vcm", "vbpc", "t7"),
+          ("pmos", 1.12, 0.13, 1, "en_b", "en", "vdd"), ("ntap1", "vdd")],
+         ["vdd", "vbp", "vbpc", "t5", "t7", "tail", "vcm", "en", "en_b"], "vdd"),
+    ],
+    "trunks": ["vss", "mir", "n1", "vcm", "tail", "en", "en_b"],
+    "ground": "vss",
+    "ports": ["vdd", "vss", "en", "vbp", "vbpc", "vref", "vcm"],
+}
+
+
+def vcm_buffer(layout, size=VCM_BUFFER):
+    return analog_block(layout, "vcm_buffer", size)
+
+
 def main():
     layout = new_layout()
     chopper(layout)
     ota(layout)
+    vcm_buffer(layout)
     os.makedirs(OUT, exist_ok=True)
     for cell in layout.top_cells():
         options = db.SaveLayoutOptions()
