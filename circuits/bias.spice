@@ -19,8 +19,6 @@ XMN1 vbn vbn vss vss sg13_lv_nmos w=0.5u l=6u ad=0.17p as=0.17p pd=1.68u ps=1.68
 XMN2 cb vbn ns vss sg13_lv_nmos w=2u l=6u ng=4 ad=0.34p as=0.51p pd=3.36u ps=5.04u
 * 220 kOhm, about 90 mV across it at typical
 XRC ns vss vss rppd w=0.5u l=430u b=0
-XWP vbp vss cparasitic c=5f
-XWN vbn vss cparasitic c=5f
 
 * cascode gate bias
 * A weak always-on source (XMPS, tens of nA) brings vbnc up before the core

@@ -25,6 +25,9 @@ XW4 vhold vss cparasitic c=10f
 XW5 vctrl vss cparasitic c=10f
 XW6 clk vss cparasitic c=15f
 XW7 vbp vss cparasitic c=20f
+* vbp and vbn inside the bias block
+XWBP vbp vss cparasitic c=5f
+XWBN vbn vss cparasitic c=5f
 * vcm: the bias-to-integrator line and the chopper's reference wire, 35 fF in all
 XW8 vcm vss cparasitic c=35f
 XW9 en vss cparasitic c=30f

@@ -274,7 +274,7 @@ ROWS = {
     "jumper": 0.31,         # Metal3 from a pad down to its track
     "well_margin": 0.6,
     "tap": 1.0,             # ntap1 and ptap1 strips; the ntap1 no narrower, for NBL.a
-    "well_strip": 1.35,     # active top to the ntap1 along the top of a PMOS row, past the gate straps
+    "tap_strip": 1.35,      # active top to the tap along the top of a row, past the gate straps
     "segment_pitch": 2.0,   # rppd segments of one resistor
     "mim_side": 2.5,        # room for the top plate's via stack beside a MIM
     "ring_space": 2.0,
@@ -366,7 +366,7 @@ def mim(canvas, x, base, w, l, top_plate, bottom_plate, side):
 
 def tap(canvas, x, base, kind, height, net):
     canvas.pcell(kind, x, base, w=microns(ROWS["tap"]), l=microns(height))
-    return [(net, x + ROWS["tap"] / 2, base + 0.18, METAL1)], ROWS["tap"], base + height
+    return [(net, x + ROWS["tap"] / 2, base + 0.4, METAL1)], ROWS["tap"], base + height
 
 
 def row_height(items):
@@ -377,8 +377,9 @@ def row_height(items):
 
 def draw_row(canvas, base, items, tracks, x0, track_starts, rules=ROWS):
     """Places the items left to right from x0 with their active bottoms at base and drops every terminal to its
-    track below. Returns the right edge, the top and the y of each track's middle."""
-    drops, x, top = [], x0, base
+    track below. Returns the right edge, the top, the y of each track's middle and the kind and right edge of the
+    row's tap."""
+    drops, x, top, tap_end = [], x0, base, None
     height = row_height(items)
     for kind, *args in items:
         if kind in ("nmos", "pmos"):
@@ -387,10 +388,10 @@ def draw_row(canvas, base, items, tracks, x0, track_starts, rules=ROWS):
             placed = resistor(canvas, x, base, *args, rules["segment_pitch"])
         elif kind == "cmim":
             placed = mim(canvas, x, base, *args, rules["mim_side"])
-        elif kind == "ntap1":
-            placed = tap(canvas, x, base, kind, snap(height + rules["well_strip"]), *args)
         else:
-            placed = tap(canvas, x, base, kind, snap(height), *args)
+            # up to 0.4 um under the strip along the top; abutted, the two contact arrays came too close (Cnt.b)
+            placed = tap(canvas, x, base, kind, snap(height + rules["tap_strip"] - 0.4), *args)
+            tap_end = (kind, snap(x + rules["tap"]))
         drops += placed[0]
         x = snap(x + placed[1] + rules["gap"])
         top = max(top, placed[2])
@@ -412,7 +413,7 @@ def draw_row(canvas, base, items, tracks, x0, track_starts, rules=ROWS):
         else:
             canvas.metal3(pad[0], pad[1], pad[2], snap(y))
             canvas.via2(*pad)
-    return right, top, middles
+    return right, top, middles, tap_end
 
 
 def analog_block(layout, name, size, rules=ROWS):
@@ -429,15 +430,17 @@ def analog_block(layout, name, size, rules=ROWS):
     for items, tracks, well in size["rows"]:
         base = snap(base + rules["channel_top"] + len(tracks) * pitch)
         first_track = first_track if first_track is not None else base - rules["channel_top"] - len(tracks) * pitch
-        row_right, top, middles = draw_row(canvas, base, items, tracks, x0, track_starts, rules)
+        row_right, top, middles, tap_end = draw_row(canvas, base, items, tracks, x0, track_starts, rules)
         for net, middle in middles.items():
             tracks_of.setdefault(net, []).append(middle)
+        if tap_end:
+            # A second strip along the top keeps every Activ within 20 um of a tap (LU.a in a well, LU.b outside).
+            kind, tap_right = tap_end
+            strip = snap(base + row_height(items) + rules["tap_strip"])
+            canvas.pcell(kind, x0, strip, w=microns(tap_right - x0), l=microns(rules["tap"]))
+            canvas.metal1(snap(tap_right - rules["tap"] + 0.08), strip - 0.8, snap(tap_right - 0.08), strip + 0.5)
+            top = max(top, strip + rules["tap"])
         if well:
-            # the row ends in an ntap1; a second one along the top keeps every P+ Activ within LU.a's 20 um
-            strip = snap(base + row_height(items) + rules["well_strip"])
-            canvas.pcell("ntap1", x0, strip, w=microns(row_right - x0), l=microns(rules["tap"]))
-            canvas.metal1(snap(row_right - rules["tap"] + 0.08), strip - 0.5, snap(row_right - 0.08), strip + 0.5)
-            top = strip + rules["tap"]
             margin = rules["well_margin"]
             canvas.box(NWELL, x0 - margin, snap(base - margin), snap(row_right + margin), snap(top + margin))
         right = max(right, row_right)
@@ -535,11 +538,61 @@ def vcm_buffer(layout, size=VCM_BUFFER):
     return analog_block(layout, "vcm_buffer", size)
 
 
+# bias
+
+UNIT_P = (1.0, 2.0, 1)      # the half-unit PMOS of the core and its copies
+CASCODE_P = (8.0, 2.0, 1)
+UNIT_N = (0.5, 6.0, 1)      # XMN1, and each finger of XMN2
+
+BIAS = {
+    "rows": [
+        # vref network and the core resistor, as series rppd segments
+        ([("rppd", 0.5, 430.0, 20, "ns", "vss"), ("rppd", 0.5, 720.0, 32, "nd", "vref"),
+          ("rppd", 0.5, 990.0, 44, "vref", "vss")],
+         ["vss", "ns", "nd", "vref"], None),
+        # XMN2's four fingers round XMN1 between dummies, then cascode, start-up, diodes and off-state switches
+        ([("nmos", *UNIT_N, "vss", "vss", "vss"), ("nmos", *UNIT_N, "cb", "vbn", "ns"),
+          ("nmos", *UNIT_N, "cb", "vbn", "ns"), ("nmos", *UNIT_N, "vbn", "vbn", "vss"),
+          ("nmos", *UNIT_N, "cb", "vbn", "ns"), ("nmos", *UNIT_N, "cb", "vbn", "ns"),
+          ("nmos", *UNIT_N, "vss", "vss", "vss"),
+          ("nmos", 16.0, 4.0, 1, "vbp", "vbnc", "cb"), ("nmos", 4.0, 0.5, 1, "vbp", "s", "vbn"),
+          ("nmos", 1.0, 0.5, 1, "s", "vbn", "vss"), ("nmos", 0.5, 0.13, 1, "s", "en_b", "vss"),
+          ("nmos", 0.5, 2.0, 1, "vbpc", "vbn", "vss"), ("nmos", 0.5, 2.0, 1, "nd", "nd", "vss"),
+          ("nmos", 0.5, 20.0, 1, "vbnc", "vbnc", "vss"), ("nmos", 0.5, 0.13, 1, "vbn", "en_b", "vss"),
+          ("nmos", 0.5, 0.13, 1, "vbnc", "en_b", "vss"), ("nmos", 0.5, 0.13, 1, "vref", "en_b", "vss"),
+          ("nmos", 0.74, 0.13, 1, "en_b", "en", "vss"), ("ptap1", "vss")],
+         ["vss", "vbn", "cb", "ns", "vbp", "vbnc", "s", "vbpc", "nd", "en_b", "en", "vref"], None),
+        # the five half-units with XMP1 and XMP2 in the middle, the cascodes with a dummy beside XMPC1,
+        # the vbpc diode, off-state switches and the inverter's pmos
+        ([("pmos", *UNIT_P, "nd", "vbp", "vdd"), ("pmos", *UNIT_P, "pa", "vbp", "vdd"),
+          ("pmos", *UNIT_P, "pb", "vbp", "vdd"), ("pmos", *UNIT_P, "pn", "vbp", "vdd"),
+          ("pmos", *UNIT_P, "vref", "vbp", "vdd"),
+          ("pmos", *CASCODE_P, "vdd", "vdd", "vdd"), ("pmos", *CASCODE_P, "vbn", "vbpc", "pa"),
+          ("pmos", *CASCODE_P, "vbp", "vbpc", "pb"), ("pmos", *CASCODE_P, "vbnc", "vbpc", "pn"),
+          ("pmos", 0.5, 1.5, 1, "vbpc", "vbpc", "vdd"), ("pmos", 0.5, 0.13, 1, "vbp", "en", "vdd"),
+          ("pmos", 0.5, 0.13, 1, "vbpc", "en", "vdd"), ("pmos", 1.12, 0.13, 1, "en_b", "en", "vdd"),
+          ("ntap1", "vdd")],
+         ["vdd", "vbp", "pa", "pb", "pn", "vbpc", "vbn", "vbnc", "nd", "vref", "en", "en_b"], "vdd"),
+        # the two weak 300 um sources, a row each
+        ([("pmos", 0.3, 300.0, 1, "vbnc", "en_b", "vdd"), ("ntap1", "vdd")], ["vdd", "en_b", "vbnc"], "vdd"),
+        ([("pmos", 0.3, 300.0, 1, "s", "en_b", "vdd"), ("ntap1", "vdd")], ["vdd", "en_b", "s"], "vdd"),
+    ],
+    "trunks": ["vss", "vbn", "ns", "vbp", "vbnc", "s", "vbpc", "nd", "vref", "en", "en_b", "vdd"],
+    "ground": "vss",
+    "ports": ["vdd", "vss", "en", "vbp", "vbpc", "vbn", "vref"],
+}
+
+
+def bias(layout, size=BIAS):
+    return analog_block(layout, "bias", size)
+
+
 def main():
     layout = new_layout()
     chopper(layout)
     ota(layout)
     vcm_buffer(layout)
+    bias(layout)
     os.makedirs(OUT, exist_ok=True)
     for cell in layout.top_cells():
         options = db.SaveLayoutOptions()
