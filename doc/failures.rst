@@ -186,3 +186,90 @@ sized for 19 Ohm against the nominal 64 kOhm. The row chopper_ron in
 signoff/chopper.toml fails there and is left failing. It would need switches
 about 1.5 times wider (with their charge injection), or a chop clock from a
 higher or regulated rail.
+
+Layout of the OTA, the vcm buffer and the bias
+==============================================
+
+These came up while drawing the three blocks with layout/draw.py and running
+``signoff run`` on their configurations. Each was fixed in the script unless
+stated.
+
+P+ active too far from an ntap
+------------------------------
+The first OTA failed KLayout's DRC with 14 LU.a errors ("max. space from any
+portion of P+Activ inside NWell to an nSD-NWell tie = 20.00"). The PMOS row
+of XM5, XM5C, XMB and XM7 was 190 um long with one ntap at its right end. Every
+row that ends in a tap now also has a strip of the same tap along its top,
+1.35 um above the tallest active, and XM7 moved to a row of its own.
+
+nBuLay notch between the two ntaps
+----------------------------------
+The first top strips gave 3 NBL.b errors (nBuLay space or notch under
+1.5 um). The ntap1 PCell draws nBuLay 0.24 um round its active, and the end
+tap stopped about 1.3 um under the strip. The end tap now runs up to 0.4 um
+under the strip, so the two nBuLay shapes overlap.
+
+Contacts of abutted tap PCells
+------------------------------
+The OTA's tap ring had 28 Cnt.b errors (contact space under 0.18 um) and 4
+M1.b notches at its corners, and the bias's end taps had 14 more Cnt.b errors
+where they met the top strip. Two abutted tap PCells place their contact
+arrays independently, and here they came 0.155 um apart. The side strips of
+``tap_ring`` now stop 0.5 um short of the corners (its Metal1 still closes
+the ring, now inset 0.08 um like the PCell's own), and the end taps stop
+0.4 um under the strip, joined to it by a Metal1 bar. The chopper passes
+again with the changed ring.
+
+Metal1 gaps of 5 nm
+-------------------
+A tap's drop to its track started exactly at the PCell's Metal1 edge. After
+rounding to the 5 nm grid one drop in the bias ended 5 nm short, which DRC
+reported as M1.b. The drop now starts 0.4 um inside the tap's Metal1. The bar
+between an end tap and its top strip had the same fault (3 M1.b in the OTA)
+and now overlaps both by more.
+
+Every cell in every GDS file
+----------------------------
+With a second top cell in the layout, ``Layout.write`` wrote every top cell
+into each file, and a reader of ota.gds found two top cells. Each file is now
+written with only its own cell selected.
+
+MIM top plate not connected
+---------------------------
+LVS of the vcm buffer split ``cz`` in two (the rppd end on one net, the
+cmim's top plate on another), and DRC found a TM1.b notch. The cmim PCell
+insets its top plate's TopMetal1 by an amount that depends on the size
+(-0.04 um at 10 um, 0.55 um at 20 um, 0.47 um at 40 um), and the TopMetal1
+tab stopped 0.5 um into the MIM. It touched the 40 um plate of the OTA by
+0.03 um and missed the 20 um one. The tab now ends 1 um inside the plate's
+own TopMetal1, read from the PCell.
+
+Input leakage in the OTA bench
+------------------------------
+The first OTA bench closed its DC loop through 1 GOhm, and at the fast corner
+the output sat at 0.26 V in place of 0.5 V. The pair's gates leak 0.24 nA
+there (432 um2 a side at 125 C), which dropped 0.24 V across the resistor.
+It is now 1 MOhm with 1 F, a pole at 0.16 uHz.
+
+OTA gain at a 0.5 V output
+--------------------------
+With 2 pF on its output at 0.5 V and the inputs at 0.26 V, the OTA's
+open-loop gain is 73.1 dB at typical, 74.9 dB at the slow corner and 59.5 dB
+at the fast corner, on the extracted cell and on the schematic alike. A
+60 dB bound there is missed at the fast corner by 0.5 dB. This is the
+schematic's gain at that output level and not a layout effect, and the
+sizes were not changed, so the OTA's row in signoff/ota.toml is its
+unity-gain frequency (22.5 MHz or more against 14 MHz). The loop's own gain
+row, ``ota_gain`` in signoff/wien_fll.limits.toml, is measured at the lock point.
+
+Lumped loads in the bias start-up bench
+---------------------------------------
+The bias start-up bench first loaded ``vbp`` with 30 pF to ground. The core
+never started at the slow corner (0% of its settled current, on the
+extracted cell) and, on the schematic, not at typical either. The capacitor
+held ``vbp`` at ground while the supply ramped, so every PMOS was fully on and
+the start-up device XMSC, which pulls ``vbp`` into ``vbn``, had nothing to
+pull. A PMOS of the mirrors' gate area (128u/8u) with its other terminals on
+``vdd`` started, but too slowly: 87.7% at the slow corner and 94.9% at
+typical 20 us after the ramp. The bench now loads ``vbp`` and ``vbpc`` with
+the OTA and vcm buffer schematics, as in the loop, and gives 97.0 to 100.0%.

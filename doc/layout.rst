@@ -3,17 +3,19 @@ Layout
 
 The analog core is drawn by one klayout.db script, ``layout/draw.py``, that
 places the kit's PCells (library SG13_dev) one at a time and joins them with
-straight Metal1 and Metal2 wires and via arrays of its own. There is no router
-and no generator library. Each cell has a drawing function and a size table
-beside it (``CHOPPER`` for the chopper), and the helpers (``Canvas``, the via
-arrays, ``tap_ring``, ``label``) are shared, so the OTA and the bias will be
-further functions in the same file. So far only the chopper is drawn.
+straight Metal1, Metal2 and Metal3 wires and via arrays of its own. There is
+no router and no generator library. Each cell has a drawing function and a
+size table beside it (``CHOPPER``, ``OTA``, ``VCM_BUFFER``, ``BIAS``), and the
+helpers (``Canvas``, the via arrays, ``tap_ring``, ``label``) are shared.
 
-``make layout`` runs the script and writes build/layout/chopper.gds, which is
-not committed. The picture below came from::
+``make layout`` runs the script and writes build/layout/chopper.gds, ota.gds,
+vcm_buffer.gds and bias.gds, which are not committed. Each file holds one
+top cell and its PCells. The pictures below came from::
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz \
         -rd gds=build/layout/chopper.gds -rd png=doc/chopper.png -r layout/snapshot.py
+
+with ``-rd width=... -rd height=...`` for the cells that are not wide and flat.
 
 .. image:: chopper.png
 
@@ -103,6 +105,190 @@ The four switches agree to nine digits at each corner. The miss at the slow
 corner is the schematic's own: the 128 um switch was sized for 19 Ohm against
 64 kOhm, and the slow corner's rsil is 42.9 kOhm. The layout adds no
 resistance here, because the extraction holds capacitance only.
+
+Rows and channels
+-----------------
+
+The OTA, the vcm buffer and the bias are drawn by one function,
+``analog_block``, from a table of rows. A row is a list of devices, each a
+tuple of the kind, the schematic's sizes and the nets, placed left to right
+with their active bottoms on one line. Under every row runs a channel of
+Metal2 tracks, one for each net that the row uses, in the order the table
+gives. Every device terminal comes down to its own track:
+
+* each source and drain stripe of a MOS PCell runs straight down in Metal1
+  and ends on its track with a Via1 (sources on the even stripes, so the
+  outer stripes are sources),
+* the gates of a MOS PCell are joined by a poly bar with a contact on every
+  finger above the top endcap, under a Metal1 strap, and a Via1 and Via2
+  stack on the first finger's strap drops in Metal3 across the device to the
+  gate's track,
+* an rppd resistor is drawn as segments of one PCell each (``b`` = 0), joined
+  alternately at the top and the bottom, so an even count ends both terminals
+  at the bottom,
+* a cmim brings its bottom plate out through a Metal5 tab and a via stack
+  below it, and its top plate through a TopMetal1 tab and a via stack (the
+  kit's ``via_stack`` PCell) to one side.
+
+A net that is used in more than one row runs up a Metal3 trunk at the left
+edge of the block, with a Via2 on each of its tracks. Each row that holds a
+tap (ntap1 or ptap1 at the row's end, dropped to the bulk track) also gets a
+second strip of the same tap along its top, above the gate straps, so every
+active area is within the 20 um of the latch-up rules (LU.a and LU.b). PMOS
+rows sit in one NWell box each, and rows with a different bulk net get their
+own well. A ring of ptap1 around the whole block is tied to the ground trunk.
+Every port is labelled on Metal2 (pin 10/2, text 10/25) on its lowest track,
+near the left edge.
+
+Note that the kit's pmos PCell draws its Metal1 stripes and its first finger
+twice, so ``shapes_of`` drops repeated boxes before the stripes are counted.
+
+OTA
+---
+
+.. image:: ota.png
+
+The OTA of circuits/ota.spice has five rows, from the bottom:
+
+============ ============================================================ ===========
+Row          Devices, left to right                                       Bulk
+============ ============================================================ ===========
+NMOS         XMC3, XMC4, XM3, XM4, XMBT, XMBB, XM6, ptap, XRZ, XCC        substrate
+pair, lower  dummy, XM1, XM2, XM2, XM1, dummy, ntap                       ``tail``
+pair, upper  dummy, XM2, XM1, XM1, XM2, dummy, ntap                       ``tail``
+PMOS         XM5, XM5C, XMB, ntap                                         ``vdd``
+output       XM7, ntap                                                    ``vdd``
+============ ============================================================ ===========
+
+The input pair is drawn common-centroid. XM1 and XM2 (144u/3u, 24 fingers
+each) are split into four units of six 6 um fingers (36u/3u, ng=6). The
+lower row holds them as ABBA and the upper row as BAAB, so both devices have
+their centroid at the middle of the two rows and see the same neighbours. A
+single dummy finger (6u/3u) closes each row end. The dummies have gate, source
+and drain on ``tail``, which is also the pair's bulk, so LVS drops them as
+shorted devices. The pair's well is on ``tail`` and is separate from the
+``vdd`` well of the other PMOS, each row with its own ntap.
+
+XMC3 and XMC4 sit side by side in the same orientation, and so do XM3 and
+XM4. The cascode bias stack XMB (PMOS row) with XMBT and XMBB (NMOS row), the
+tail XM5 and its cascode XM5C, and the second stage XM6 and XM7 are drawn
+exactly at the schematic's sizes. The zero resistor XRZ is one rppd PCell
+(0.5u/4u), and XCC is one 40 by 40 um cmim with ``cz`` on its top plate. The
+block is 135.4 by 119.0 um (16,100 um2) over the tap ring.
+
+VCM buffer
+----------
+
+.. image:: vcm_buffer.png
+
+The vcm buffer of circuits/vcm_buffer.spice has three rows:
+
+============ ============================================================ ===========
+Row          Devices, left to right                                       Bulk
+============ ============================================================ ===========
+NMOS         XM3, XM4, XM6, XMEO, XMEV, inverter nmos, ptap, XRZ, XCC     substrate
+pair         dummy, XM1, XM2, XM2, XM1, dummy, ntap                       ``tail``
+PMOS         XM5, XM5C, XM7, XM7C, inverter pmos, ntap                    ``vdd``
+============ ============================================================ ===========
+
+XM1 and XM2 (16u/1u, 4 fingers each) are split into two units of two 4 um
+fingers and placed ABBA in one row, with a dummy finger (4u/1u, all on
+``tail``) at each end. XRZ (80 um) is two 40 um rppd segments, and XCC a 20 by
+20 um cmim.
+
+The schematic's ``sg13g2_inv_1`` is drawn as its two transistors (nmos
+0.74u/0.13u and pmos 1.12u/0.13u, as in the kit's CDL), each in the row of
+its kind. LVS flattens the kit's subcircuit and matches them. The block is
+89.9 by 86.1 um (7,740 um2).
+
+Bias
+----
+
+.. image:: bias.png
+
+The bias of circuits/bias.spice has five rows:
+
+============ ============================================================ ===========
+Row          Devices, left to right                                       Bulk
+============ ============================================================ ===========
+resistors    XRC (20 segments), XRA (32), XRB (44)                        substrate
+NMOS         dummy, XMN2, XMN2, XMN1, XMN2, XMN2, dummy, XMNC2, XMSC,     substrate
+             XMSB, XMSD, XMNP, XMND, XMNB, XMEN, XMEG, XMEC, inverter
+             nmos, ptap
+PMOS         XMPA, XMP1, XMP2, XMPN, XMPR, dummy, XMPC1, XMPC2, XMPNC,    ``vdd``
+             XMPB, XMEP, XMEH, inverter pmos, ntap
+start-up     XMPS, ntap                                                   ``vdd``
+start-up     XMSA, ntap                                                   ``vdd``
+============ ============================================================ ===========
+
+XMN2 (K = 4) is drawn as four single-finger devices of XMN1's size
+(0.5u/6u), two on each side of XMN1, with a grounded dummy of the same size
+at each end of the group. The five half-unit PMOS (1u/2u) stand in one row
+with XMP1 and XMP2 in the middle, so both have a half-unit of the same
+geometry on each side. The three 8u/2u cascodes follow with a dummy (all
+terminals on ``vdd``) beside XMPC1, so XMPC1 and XMPC2 also have the same
+neighbours.
+
+The three vref and core resistors are rppd segments in series: XRC 430 um as
+20 segments of 21.5 um, XRA 720 um and XRB 990 um as 32 and 44 segments of
+22.5 um. LVS merges series resistors before it compares them. The two weak
+sources XMPS and XMSA (0.3u/300u) are one straight gate each and take a row of
+their own, 301 um long, which sets the block's width. The inverter is drawn
+as two transistors, as in the vcm buffer. The block is 320.0 by 102.3 um
+(32,740 um2).
+
+The two 5 fF ``cparasitic`` wire loads that sat in the bias subcircuit (on
+``vbp`` and ``vbn``) were moved unchanged to the top level in
+circuits/wien_fll.spice, because LVS refuses ideal elements in a drawn cell.
+
+Results of the three blocks
+---------------------------
+
+Each block has its own sign-off configuration (signoff/ota.toml,
+signoff/vcm_buffer.toml, signoff/bias.toml) of kind analog, with the three
+corners of signoff/chopper.toml and one row measured on the extracted cell at
+all three corners. From an empty build folder, ``make layout`` took
+4.7 s, and then::
+
+    signoff run signoff/ota.toml
+    signoff run signoff/vcm_buffer.toml
+    signoff run signoff/bias.toml
+
+took the wall times below. DRC is the kit's KLayout deck on one thread.
+
+============ ======= ======================= =============== ===========
+Cell         DRC     LVS                     wiring_fF       Wall time
+============ ======= ======================= =============== ===========
+ota          clean   match, 16 nets          703.3 fF        14.1 s
+vcm_buffer   clean   match, 14 nets          296.5 fF        13.5 s
+bias         clean   match, 16 nets          1034.2 fF       118.7 s
+============ ======= ======================= =============== ===========
+
+The rows and their figures at the three corners:
+
+============================ ========== =========== =========== =========== =======================
+Row (bench)                  Bound      typ         slow        fast        Deck
+============================ ========== =========== =========== =========== =======================
+ota_ugf (ota_gain)           >= 14 MHz  29.18 MHz   33.91 MHz   22.47 MHz   benches/ota_gain.sp
+vcm_out (vcm_out)            0.25 to    0.263 V     0.272 V     0.264 V     benches/vcm_out.sp
+                             0.35 V
+bias_startup (bias_startup)  95 to      99.6 %      97.0 %      100.0 %     benches/bias_startup.sp
+                             105 %
+============================ ========== =========== =========== =========== =======================
+
+The OTA bench closes the loop at DC through a 1 MOhm, 1 F low-pass with a
+0.24 V source, so the output settles at 0.5 V with both inputs at 0.26 V and
+2 pF on the output. It takes its bias from the bias block's schematic. The
+14 MHz bound is the top of the integrator loop's crossover range. The same
+bench also prints the open-loop gain at 1 Hz: 73.1 dB at typical, 74.9 dB at
+the slow corner and 59.5 dB at the fast corner, so a 60 dB bound at a 0.5 V
+output is missed at the fast corner (see doc/failures.rst). The vcm buffer
+bench is unloaded and follows the bias block's vref, 1.2 to 3.7 mV below it.
+The bias bench ramps the supply over 100 us with enable tied to it, loads
+``vbp`` and ``vbpc`` with the OTA and vcm buffer schematics, and compares the
+core current (the voltage on XRC) 20 us after the ramp with its value at
+190 to 200 us. The unit current is 0.77 uA at typical, 0.68 uA at the slow
+corner and 0.96 uA at the fast corner.
 
 Using the extracted chopper in the loop
 ---------------------------------------
