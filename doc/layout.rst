@@ -154,17 +154,17 @@ The OTA of circuits/ota.spice has five rows, from the bottom:
 Row          Devices, left to right                                       Bulk
 ============ ============================================================ ===========
 NMOS         XMC3, XMC4, XM3, XM4, XMBT, XMBB, XM6, ptap, XRZ, XCC        substrate
-pair, lower  dummy, XM1, XM2, XM2, XM1, dummy, ntap                       ``tail``
-pair, upper  dummy, XM2, XM1, XM1, XM2, dummy, ntap                       ``tail``
+pair, lower  dummy, XM2, XM1, XM1, XM2, dummy, ntap                       ``tail``
+pair, upper  dummy, XM1, XM2, XM2, XM1, dummy, ntap                       ``tail``
 PMOS         XM5, XM5C, XMB, ntap                                         ``vdd``
 output       XM7, ntap                                                    ``vdd``
 ============ ============================================================ ===========
 
 The input pair is drawn common-centroid. XM1 and XM2 (144u/3u, 24 fingers
 each) are split into four units of six 6 um fingers (36u/3u, ng=6). The
-lower row holds them as ABBA and the upper row as BAAB, so both devices have
-their centroid at the middle of the two rows and see the same neighbours. A
-single dummy finger (6u/3u) closes each row end. The dummies have gate, source
+lower row holds them as BAAB and the upper row as ABBA (A for XM1), so both
+devices have their centroid at the middle of the two rows and a gradient in
+either direction moves them alike. A single dummy finger (6u/3u) closes each row end. The dummies have gate, source
 and drain on ``tail``, which is also the pair's bulk, so LVS drops them as
 shorted devices. The pair's well is on ``tail`` and is separate from the
 ``vdd`` well of the other PMOS, each row with its own ntap.

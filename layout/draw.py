@@ -271,7 +271,6 @@ ROWS = {
     "channel_top": 0.8,     # active bottom to the nearest track
     "row_space": 1.5,       # top of a row to the next channel
     "drop": 0.2,            # Metal1 from a stripe down to its track
-    "jumper": 0.31,         # Metal3 from a pad down to its track
     "well_margin": 0.6,
     "tap": 1.0,             # ntap1 and ptap1 strips; the ntap1 no narrower, for NBL.a
     "tap_strip": 1.35,      # active top to the tap along the top of a row, past the gate straps
@@ -477,7 +476,7 @@ OTA = {
           ("nmos", 5.0, 1.0, 2, "out", "n1", "vss"), ("ptap1", "vss"),
           ("rppd", 0.5, 4.0, 1, "mc4", "cz"), ("cmim", 40.0, 40.0, "cz", "out")],
          ["vss", "mc3", "mc4", "mir1", "n1", "vbnc", "vb1", "out", "cz"], None),
-        # input pair, two rows of 6-finger units crossed as BAAB over ABBA, a dummy finger at each end
+        # input pair, two rows of 6-finger units crossed as ABBA over BAAB, a dummy finger at each end
         ([("pmos", 6.0, 3.0, 1, "tail", "tail", "tail"),
           ("pmos", 36.0, 3.0, 6, "n1", "inp", "tail"), ("pmos", 36.0, 3.0, 6, "mir1", "inn", "tail"),
           ("pmos", 36.0, 3.0, 6, "mir1", "inn", "tail"), ("pmos", 36.0, 3.0, 6, "n1", "inp", "tail"),
