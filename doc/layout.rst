@@ -193,13 +193,13 @@ PMOS         XM5, XM5C, XM7, XM7C, inverter pmos, ntap                    ``vdd`
 
 XM1 and XM2 (16u/1u, 4 fingers each) are split into two units of two 4 um
 fingers and placed ABBA in one row, with a dummy finger (4u/1u, all on
-``tail``) at each end. XRZ (80 um) is two 40 um rppd segments, and XCC a 20 by
-20 um cmim.
+``tail``) at each end. XRZ (80 um) is four 20 um rppd segments, so it is no
+taller than XCC, a 20 by 20 um cmim.
 
 The schematic's ``sg13g2_inv_1`` is drawn as its two transistors (nmos
 0.74u/0.13u and pmos 1.12u/0.13u, as in the kit's CDL), each in the row of
 its kind. LVS flattens the kit's subcircuit and matches them. The block is
-89.9 by 86.1 um (7,740 um2).
+89.9 by 68.1 um (6,120 um2).
 
 Bias
 ----
@@ -254,13 +254,14 @@ all three corners. From an empty build folder, ``make layout`` took
     signoff run signoff/vcm_buffer.toml
     signoff run signoff/bias.toml
 
-took the wall times below. DRC is the kit's KLayout deck on one thread.
+took the wall times below (the vcm buffer's from a later run, after XRZ was
+folded into four segments). DRC is the kit's KLayout deck on one thread.
 
 ============ ======= ======================= =============== ===========
 Cell         DRC     LVS                     wiring_fF       Wall time
 ============ ======= ======================= =============== ===========
 ota          clean   match, 16 nets          703.3 fF        14.1 s
-vcm_buffer   clean   match, 14 nets          296.5 fF        13.5 s
+vcm_buffer   clean   match, 14 nets          293.3 fF        9.6 s
 bias         clean   match, 16 nets          1034.2 fF       118.7 s
 ============ ======= ======================= =============== ===========
 

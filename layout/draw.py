@@ -513,7 +513,7 @@ VCM_BUFFER = {
         ([("nmos", 2.0, 1.0, 1, "mir", "mir", "vss"), ("nmos", 2.0, 1.0, 1, "n1", "mir", "vss"),
           ("nmos", 18.0, 1.0, 6, "vcm", "n1", "vss"), ("nmos", 0.5, 0.13, 1, "n1", "en_b", "vss"),
           ("nmos", 0.5, 0.13, 1, "vcm", "en_b", "vss"), ("nmos", 0.74, 0.13, 1, "en_b", "en", "vss"),
-          ("ptap1", "vss"), ("rppd", 0.5, 80.0, 2, "n1", "cz"), ("cmim", 20.0, 20.0, "cz", "vcm")],
+          ("ptap1", "vss"), ("rppd", 0.5, 80.0, 4, "n1", "cz"), ("cmim", 20.0, 20.0, "cz", "vcm")],
          ["vss", "mir", "n1", "vcm", "en_b", "en", "cz"], None),
         # input pair as ABBA in 2-finger units, a dummy finger at each end
         ([("pmos", 4.0, 1.0, 1, "tail", "tail", "tail"),
