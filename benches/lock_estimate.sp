@@ -21,6 +21,9 @@ vtune vtune 0 0.6
 xvco vdd 0 en vtune clk vco
 xload clk_b clk vdd 0 sg13g2_inv_1
 xwire clk 0 cparasitic c=15f
+
+* two ring nodes start apart, so the ring does not sit at its balance point
+.ic v(xvco.n1)=0 v(xvco.n2)={vdd}
 .csparam supply={vdd}
 
 .control

@@ -41,6 +41,18 @@ def test_missing_or_garbled_tuning_fails():
     with pytest.raises(MeasurementError):
         tuning_points("tune 0.3 nan\ntune 0.6 2000\n")
     with pytest.raises(MeasurementError):
-        tuning_points("tune 0.3\ntune 0.5 1973.8\ntune 0.9 3974\n")
+        tuning_points("tune 0.3\ntune 0.5 1973.8\n")
+    with pytest.raises(MeasurementError):
+        tuning_points("tune 0.3 abc\ntune 0.5 1973.8\ntune 0.9 3974\n")
+
+
+def test_no_segment_is_drawn_across_an_unmeasured_point():
+    points = tuning_points("tune 0.3 700\ntune 0.5\ntune 0.7 2800\ntune 0.9 4000\n")
+    assert points[1] == (0.5, None)
+    # 3000 kHz lies in the measured segment 0.7 to 0.9 V
+    assert lock_voltage(3000.0 / (4 * HARMONIC_FACTOR), points) == pytest.approx(0.7 + 0.2 * 200 / 1200)
+    # 1500 kHz would need the segment across 0.5 V
+    with pytest.raises(MeasurementError):
+        lock_voltage(1500.0 / (4 * HARMONIC_FACTOR), points)
     with pytest.raises(MeasurementError):
         lock_voltage(float("nan"), [(0.3, 1.0), (0.6, 2.0)])
