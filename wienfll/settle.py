@@ -1,0 +1,149 @@
+"""Settled loop frequency from the rising edges of the bridge drive.
+
+The end of a run is cut into three equal windows of whole bridge periods. On
+a first-order loop their frequencies approach the final one geometrically, so
+we extrapolate the final frequency from them and fail the run when that
+extrapolation moves the last window's frequency by more than the caller can
+spend.
+"""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .errors import MeasurementError
+
+MAX_RATIO = 0.9
+
+# Both window differences below this share of the frequency count as
+# settled (see settle for why a tenth of the limit).
+FLOOR_SHARE_OF_LIMIT = 0.1
+
+
+@dataclass(frozen=True)
+class Settled:
+    frequencies: tuple
+    final: float
+    correction: float
+    ratio: float
+    periods: int
+    bounds: tuple
+
+
+def read_columns(path, names):
+    """Columns of an ngspice `wrdata` file (wr_singlescale, wr_vecnames) by name.
+
+    The first column is time, which must rise. A missing file, a missing
+    column or a row that is not all finite numbers fails.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MeasurementError(f"{path} is empty")
+    header = [name.lower() for name in lines[0].split()]
+    wanted = ["time", *(name.lower() for name in names)]
+    missing = [name for name in wanted if name not in header]
+    if missing:
+        raise MeasurementError(f"{path} has no column {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(header):
+            raise MeasurementError(f"{path}, line {number}: {len(words)} values for {len(header)} columns")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError as error:
+            raise MeasurementError(f"{path}, line {number}: not a number") from error
+    if len(rows) < 2:
+        raise MeasurementError(f"{path} holds fewer than two points")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    time = table[:, header.index("time")]
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{path}: time does not rise")
+    return {name: table[:, header.index(name)] for name in wanted}
+
+
+def rising_edges(times, values, level, low=None):
+    """Times at which `values` rises through `level`, interpolated linearly.
+
+    An edge counts only after the signal has been below `low` (default 0.8
+    of the level), so a wobble near the threshold is not a second edge.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    low = 0.8 * level if low is None else low
+    edges = []
+    armed = values[0] < low
+    for index in range(1, len(values)):
+        if values[index - 1] < low:
+            armed = True
+        if armed and values[index - 1] < level <= values[index]:
+            step = values[index] - values[index - 1]
+            edges.append(times[index - 1] + (level - values[index - 1]) / step * (times[index] - times[index - 1]))
+            armed = False
+    return np.array(edges)
+
+
+def window_frequencies(edges):
+    """Frequencies of three equal windows of whole periods over the last edges.
+
+    Each window holds n = (len(edges) - 1) // 3 periods, and the windows end
+    at the last edge. Returns the frequencies, n and the four window bounds.
+    """
+    edges = np.asarray(edges, dtype=float)
+    periods = (len(edges) - 1) // 3
+    if periods < 1:
+        raise MeasurementError(f"{len(edges)} edges are too few for three windows of whole periods")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edge times do not rise")
+    first = len(edges) - 1 - 3 * periods
+    bounds = tuple(float(edges[first + k * periods]) for k in range(4))
+    frequencies = tuple(periods / (bounds[k + 1] - bounds[k]) for k in range(3))
+    return frequencies, periods, bounds
+
+
+def settle(edges, limit, floor=None):
+    """The final frequency extrapolated from three windows, checked against `limit`.
+
+    With d1 = f2 - f1 and d2 = f3 - f2, the differences must shrink with a
+    ratio r = d2/d1 strictly between 0 and 0.9, and the final frequency is
+    f3 + d2 r/(1 - r). Its correction |final - f3|/f3 must not exceed
+    `limit` (a share of the frequency, 6e-5 for 0.006%).
+
+    A settled run leaves d1 and d2 at the simulator's resolution, where
+    their ratio is noise. When both are at most `floor` times f3, the run
+    counts as settled with final = f3 and correction |d2|/f3. The floor
+    defaults to a tenth of the limit: a geometric tail with r up to 0.9 and
+    both steps under limit/10 holds at most 0.9 limit, so the floor cannot
+    pass a run that the extrapolation would fail. It must stay well above
+    the run's own noise (about 1e-7 of the frequency over windows of four
+    periods in the whole loop), which is why windows are whole periods.
+    """
+    if not 0 < limit < 1:
+        raise MeasurementError(f"the settling limit {limit!r} must be a share of the frequency")
+    floor = FLOOR_SHARE_OF_LIMIT * limit if floor is None else floor
+    frequencies, periods, bounds = window_frequencies(edges)
+    (f1, f2, f3) = frequencies
+    d1, d2 = f2 - f1, f3 - f2
+
+    if abs(d1) <= floor * f3 and abs(d2) <= floor * f3:
+        return Settled(frequencies, f3, abs(d2) / f3, math.nan, periods, bounds)
+
+    ratio = d2 / d1 if d1 != 0 else math.inf
+    if not 0 < ratio < MAX_RATIO:
+        raise MeasurementError(
+            f"not settling: window frequencies {f1:.6g}, {f2:.6g}, {f3:.6g} Hz, ratio of the steps {ratio:.3g}")
+    final = f3 + d2 * ratio / (1 - ratio)
+    correction = abs(final - f3) / f3
+    if correction > limit:
+        raise MeasurementError(
+            f"not settled: the extrapolation moves the frequency by {100 * correction:.5f}%, "
+            f"more than {100 * limit:.5f}% (windows {f1:.6g}, {f2:.6g}, {f3:.6g} Hz)")
+    return Settled(frequencies, final, correction, ratio, periods, bounds)
