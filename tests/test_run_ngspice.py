@@ -22,3 +22,8 @@ def test_garbled_deck_fails(tmp_path):
 def test_figure_not_printed_fails(tmp_path):
     with pytest.raises(MeasurementError):
         run_ngspice(tmp_path, "op", (CASES / "divider_op.sp").read_text(), ["y"])
+
+
+def test_warning_that_drops_an_initial_condition_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="non-existent"):
+        run_ngspice(tmp_path, "bad_ic", (CASES / "bad_ic.sp").read_text(), ["x"])

@@ -13,6 +13,12 @@ _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 _TEMP = re.compile(r"^\s*\.temp\s+\S+\s*$", re.IGNORECASE | re.MULTILINE)
 _PARAM = r"^(\s*\.param\s+{name}\s*=\s*)\S+"
 
+# ngspice output that makes a run's results worthless, though it may still
+# exit with 0: errors, a stopped transient, and warnings after which it goes
+# on with no initial condition or a false 'if'
+_FAILED = re.compile(r"^\s*(Error\b|ERROR\b|Fatal\b)|Timestep too small|simulation\(s\) aborted|"
+                     r"^Warning from checkvalid|IC on non-existent node|no such vector", re.MULTILINE)
+
 
 def subckt_names(text):
     return {name.lower() for name in _SUBCKT.findall(text)}
@@ -108,7 +114,8 @@ def bench_body(path, root, provided):
 def run_ngspice(folder, name, text, figures):
     """Run one deck in `folder` on one thread and return the named figures.
 
-    A non-zero exit or a figure that is missing or unreadable fails.
+    A non-zero exit, an error in the output, or a figure that is missing or
+    unreadable fails.
     """
     folder = Path(folder)
     write_spiceinit(folder)
@@ -124,6 +131,10 @@ def run_ngspice(folder, name, text, figures):
     (folder / (name + ".log")).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasurementError(f"ngspice failed in {name} (exit {result.returncode})")
+    failed = _FAILED.search(result.stdout + result.stderr)
+    if failed:
+        line = (result.stdout + result.stderr)[failed.start():].splitlines()[0]
+        raise MeasurementError(f"ngspice in {name}: {line.strip()}")
     return parse_figures(result.stdout, figures)
 
 
