@@ -87,7 +87,7 @@ def test_ringing_tail_fails():
 
 
 def test_flat_run_within_the_floor():
-    # alternating noise of 2e-7 of the frequency, far below the floor of 6e-6
+    # alternating noise of 2e-7 of the frequency, far below the floor
     edges, t = [0.0], 0.0
     for frequency in (500e3 * (1 + 1e-7), 500e3 * (1 - 1e-7), 500e3 * (1 + 1e-7)):
         for _ in range(4):
@@ -99,43 +99,77 @@ def test_flat_run_within_the_floor():
     assert result.correction == pytest.approx(2e-7, rel=1e-3)
 
 
-def test_floor_is_a_tenth_of_the_limit():
-    # steps of 5e-6 and 4e-6 (ratio 0.8) are under a floor of 6e-6 for trim,
-    # over the 3e-6 floor for supply, where the extrapolation passes them
+def steps(shares, periods=4):
+    """Edges of three windows of `periods` periods each, at 500 kHz times (1 + share)."""
     edges, t = [0.0], 0.0
-    for share in (0.0, 5e-6, 9e-6):
-        for _ in range(4):
+    for share in shares:
+        for _ in range(periods):
             t += 1 / (500e3 * (1 + share))
             edges.append(t)
-    trim = settle(np.array(edges), TRIM)
-    assert math.isnan(trim.ratio)
-    supply = settle(np.array(edges), SUPPLY)
-    assert supply.ratio == pytest.approx(0.8, rel=1e-3)
-    assert supply.correction == pytest.approx(16e-6, rel=1e-3)
+    return np.array(edges)
+
+
+def test_steps_under_the_floor_count_as_settled():
+    # steps of 2e-5 and 1.6e-5 (ratio 0.8) are under the floor of 2.5e-5
+    result = settle(steps((0.0, 2e-5, 3.6e-5)), TRIM)
+    assert math.isnan(result.ratio)
+    assert result.correction == pytest.approx(1.6e-5, rel=1e-3)
+    assert settle(steps((0.0, 2e-5, 3.6e-5)), SUPPLY).correction == pytest.approx(1.6e-5, rel=1e-3)
+
+
+def test_floor_never_exceeds_the_limit():
+    # with a limit of 1e-5 the same steps are judged by their ratio, and the
+    # extrapolation (4 times the last step) fails
+    with pytest.raises(MeasurementError, match="not settled"):
+        settle(steps((0.0, 2e-5, 3.6e-5)), 1e-5)
+
+
+def test_one_step_over_the_floor_is_extrapolated():
+    # steps of 5e-5 then 1e-5: ratio 0.2, the last window is 2.5e-6 short
+    result = settle(steps((0.0, 5e-5, 6e-5)), TRIM)
+    assert result.ratio == pytest.approx(0.2, rel=1e-3)
+    assert result.correction == pytest.approx(2.5e-6, rel=1e-2)
+    assert result.final == pytest.approx(500e3 * (1 + 6.25e-5), rel=1e-9)
+
+
+def test_jitter_of_a_settled_loop_passes():
+    # 40 ps of edge jitter on 2 us periods, as the loop shows at typical
+    for seed in range(10):
+        jitter = np.random.default_rng(seed).normal(0.0, 40e-12, 13)
+        result = settle(np.arange(13) * 2e-6 + jitter, SUPPLY)
+        assert result.final == pytest.approx(500e3, rel=2e-5)
+
+
+def test_windows_need_four_periods():
+    with pytest.raises(MeasurementError, match="too few"):
+        settle(steps((0.0, 0.0, 0.0), periods=3), TRIM)
+    assert settle(steps((0.0, 0.0, 0.0), periods=4), TRIM).periods == 4
 
 
 def test_too_few_edges_fail():
     with pytest.raises(MeasurementError, match="too few"):
         settle(np.array([0.0, 2e-6, 4e-6]), TRIM)
+    with pytest.raises(MeasurementError, match="too few"):
+        settle(np.arange(12) * 2e-6, TRIM)
     with pytest.raises(MeasurementError):
         settle(np.array([]), TRIM)
 
 
 def test_windows_take_the_last_edges():
-    # eight edges make two periods a window; the long first period is left out
-    edges = [0.0, 5e-6] + [5e-6 + 2e-6 * k for k in range(1, 7)]
+    # fourteen edges make four periods a window; the long first period is left out
+    edges = [0.0, 5e-6] + [5e-6 + 2e-6 * k for k in range(1, 13)]
     frequencies, periods, bounds = window_frequencies(edges)
-    assert periods == 2
-    assert bounds == pytest.approx((5e-6, 9e-6, 13e-6, 17e-6))
+    assert periods == 4
+    assert bounds == pytest.approx((5e-6, 13e-6, 21e-6, 29e-6))
     assert frequencies == pytest.approx((500e3, 500e3, 500e3))
 
 
 def test_edges_of_a_square_wave():
     columns = read_columns(CASES / "square.txt", [DRIVE])
     edges = rising_edges(columns["time"], columns[DRIVE], 0.6)
-    assert len(edges) == 6
+    assert len(edges) == 13
     assert edges[0] == pytest.approx(0.25e-6 + 0.2e-9)
-    assert np.diff(edges) == pytest.approx([2e-6] * 5)
+    assert np.diff(edges) == pytest.approx([2e-6] * 12)
     result = settle(edges, TRIM)
     assert result.final == pytest.approx(500e3)
 

@@ -17,9 +17,10 @@ from .errors import MeasurementError
 
 MAX_RATIO = 0.9
 
-# Both window differences below this share of the frequency count as
-# settled (see settle for why a tenth of the limit).
-FLOOR_SHARE_OF_LIMIT = 0.1
+# Window differences below this share of the frequency are simulator noise
+# (see settle), for windows of at least MIN_PERIODS periods.
+RESOLUTION = 2.5e-5
+MIN_PERIODS = 4
 
 
 @dataclass(frozen=True)
@@ -91,16 +92,17 @@ def rising_edges(times, values, level, low=None):
     return np.array(edges)
 
 
-def window_frequencies(edges):
+def window_frequencies(edges, least=1):
     """Frequencies of three equal windows of whole periods over the last edges.
 
-    Each window holds n = (len(edges) - 1) // 3 periods, and the windows end
-    at the last edge. Returns the frequencies, n and the four window bounds.
+    Each window holds n = (len(edges) - 1) // 3 periods, at least `least`,
+    and the windows end at the last edge. Returns the frequencies, n and the
+    four window bounds.
     """
     edges = np.asarray(edges, dtype=float)
     periods = (len(edges) - 1) // 3
-    if periods < 1:
-        raise MeasurementError(f"{len(edges)} edges are too few for three windows of whole periods")
+    if periods < least:
+        raise MeasurementError(f"{len(edges)} edges are too few for three windows of {least} whole periods")
     if np.any(np.diff(edges) <= 0):
         raise MeasurementError("edge times do not rise")
     first = len(edges) - 1 - 3 * periods
@@ -109,27 +111,29 @@ def window_frequencies(edges):
     return frequencies, periods, bounds
 
 
-def settle(edges, limit, floor=None):
+def settle(edges, limit, floor=RESOLUTION):
     """The final frequency extrapolated from three windows, checked against `limit`.
 
     With d1 = f2 - f1 and d2 = f3 - f2, the differences must shrink with a
     ratio r = d2/d1 strictly between 0 and 0.9, and the final frequency is
     f3 + d2 r/(1 - r). Its correction |final - f3|/f3 must not exceed
-    `limit` (a share of the frequency, 6e-5 for 0.006%).
+    `limit` (a share of the frequency, 6e-5 for 0.006%). Each window holds
+    at least four periods.
 
     A settled run leaves d1 and d2 at the simulator's resolution, where
-    their ratio is noise. When both are at most `floor` times f3, the run
-    counts as settled with final = f3 and correction |d2|/f3. The floor
-    defaults to a tenth of the limit: a geometric tail with r up to 0.9 and
-    both steps under limit/10 holds at most 0.9 limit, so the floor cannot
-    pass a run that the extrapolation would fail. It must stay well above
-    the run's own noise (about 1e-7 of the frequency over windows of four
-    periods in the whole loop), which is why windows are whole periods.
+    their ratio is noise. When both are at most `floor` times f3 (or the
+    limit, if that is lower), the run counts as settled with final = f3 and
+    correction |d2|/f3. The floor of 2.5e-5 is three standard deviations of
+    d on the whole loop at typical, where the drive edges jitter by about
+    40 ps from one period to the next (1.75e-5 of the frequency a period,
+    8e-6 for the difference of two four-period windows). The benches make
+    each window at least one loop time constant long, so r is below 0.37
+    and a geometric tail hidden under the floor holds at most 0.6 of it.
     """
     if not 0 < limit < 1:
         raise MeasurementError(f"the settling limit {limit!r} must be a share of the frequency")
-    floor = FLOOR_SHARE_OF_LIMIT * limit if floor is None else floor
-    frequencies, periods, bounds = window_frequencies(edges)
+    floor = min(floor, limit)
+    frequencies, periods, bounds = window_frequencies(edges, MIN_PERIODS)
     (f1, f2, f3) = frequencies
     d1, d2 = f2 - f1, f3 - f2
 
