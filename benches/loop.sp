@@ -1,61 +1,39 @@
-Wien-bridge FLL, whole circuit started near lock
-.include benches/harness.spice
+Wien-bridge FLL, whole circuit settled near its own lock
 
-* start point and measuring window
+* one run at the corner's supply
+.param runs = 1
+.param supply1 = {vdd}
+.param supply2 = {vdd}
+.param vrun = {vdd}
+
+* estimate: a coarse run from a generic start, then up to two short stages
+.param stages = 3
+.param tcoarse = 20u
+.param stage_periods = 5
 .param vstart = 0.55
-.param tsettle = 30u
-.param tstop = 56u
 
-vsup vdd 0 {vdd}
-vio vio 0 {vdd}
-ven en_src 0 {vdd}
-vtm tm_src 0 0
-vvt vt_src 0 0.6
-xh vdd vio en_src tm_src vt_src fout harness
+* settling limit and window length for the figures
+.param accuracy = 6e-5
+.param periods = 4
 
-* near lock: integrator, hold capacitors and release timer start settled,
-* and two ring nodes start apart so the VCO does not sit at its midpoint
-.ic v(xh.xdut.vint)={vstart} v(xh.xdut.xzoh.ha)={vstart} v(xh.xdut.xzoh.hb)={vstart}
-+ v(xh.xdut.sum)=0.3 v(xh.xdut.xint.xn.timer)={vdd} v(xh.xdut.xvco.n1)=0 v(xh.xdut.xvco.n2)={vdd}
+* generic preset: the bridge capacitors at their mean charge, and a ring
+* state with one stage in transition
+.param vint0 = {vstart}
+.param ha0 = {vstart}
+.param hb0 = {vstart}
+.param sum0 = 0.3
+.param vcm0 = 0.3
+.param miller0 = 0.45
+.param cz0 = 0.45
+.param rp0 = {vdd/2}
+.param xp0 = 0.3
+.param rn0 = {vdd/2}
+.param xn0 = 0.3
+.param n10 = 0
+.param n20 = {vrun}
+.param n30 = 0
+.param n40 = {vrun}
+.param n50 = {vrun/2}
 
-.save v(xh.xdut.drive_p) v(xh.xdut.chop) v(xh.xdut.vctrl) v(xh.xdut.vint) i(vsup)
-.csparam supply={vdd}
-.csparam tsettle={tsettle}
-.tran 5n {tstop}
-
-.control
-run
-let half = supply/2
-
-* six whole bridge periods after settling (20 us at the fast corner's 300 kHz)
-meas tran tfirst when v(xh.xdut.drive_p)=half rise=1 td=$&tsettle
-meas tran tlast when v(xh.xdut.drive_p)=half rise=7 td=$&tsettle
-meas tran tchop when v(xh.xdut.chop)=half rise=1 td=$&tfirst
-let period = (tlast - tfirst)/6
-let f_drive_khz = 1e-3/period
-print f_drive_khz
-
-meas tran isup avg i(vsup) from=$&tfirst to=$&tlast
-let power_uw = -1e6*supply*isup
-print power_uw
-
-meas tran vctrl_pp pp v(xh.xdut.vctrl) from=$&tfirst to=$&tlast
-meas tran vint_pp pp v(xh.xdut.vint) from=$&tfirst to=$&tlast
-meas tran vctrl_mean avg v(xh.xdut.vctrl) from=$&tfirst to=$&tlast
-let ripple_vctrl_mv = 1e3*vctrl_pp
-let ripple_vint_mv = 1e3*vint_pp
-print ripple_vctrl_mv ripple_vint_mv vctrl_mean
-
-* settling: the control voltage over the first and the last three periods
-meas tran tmid when v(xh.xdut.drive_p)=half rise=4 td=$&tsettle
-meas tran vctrl_early avg v(xh.xdut.vctrl) from=$&tfirst to=$&tmid
-meas tran vctrl_late avg v(xh.xdut.vctrl) from=$&tmid to=$&tlast
-let vctrl_drift_mv = 1e3*(vctrl_late - vctrl_early)
-print vctrl_drift_mv
-
-* the chop edge should come one VCO period, a quarter bridge period, after the drive edge
-let skew_ps = 1e12*(tchop - tfirst - period/4)
-print skew_ps
-
-.endc
+.include benches/near_lock.spice
 .end

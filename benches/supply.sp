@@ -1,58 +1,39 @@
-Supply sensitivity, the loop near lock at both ends of the supply range
-.include benches/harness.spice
+Supply sensitivity, the loop settled near lock at both ends of the supply range
 
+* 1.08 V, then 1.32 V started from the first run's end
+.param runs = 2
+.param supply1 = 1.08
+.param supply2 = 1.32
+.param vrun = 1.08
+
+* estimate: a coarse run from a generic start, then up to two short stages
+.param stages = 3
+.param tcoarse = 20u
+.param stage_periods = 5
 .param vstart = 0.55
-.param tsettle = 30u
-.param tstop = 56u
 
-vsup vdd 0 {vdd}
-vio vio 0 {vdd}
-ven en_src 0 {vdd}
-vtm tm_src 0 0
-vvt vt_src 0 0.6
-xh vdd vio en_src tm_src vt_src fout harness
+* settling limit and window length for the figures
+.param accuracy = 3e-5
+.param periods = 4
 
-* die temperature as a voltage, for the rsil sensitivity below
-btemp temperature 0 v=temper
+* generic preset: the bridge capacitors at their mean charge, and a ring
+* state with one stage in transition
+.param vint0 = {vstart}
+.param ha0 = {vstart}
+.param hb0 = {vstart}
+.param sum0 = 0.3
+.param vcm0 = 0.3
+.param miller0 = 0.45
+.param cz0 = 0.45
+.param rp0 = 0.54
+.param xp0 = 0.3
+.param rn0 = 0.54
+.param xn0 = 0.3
+.param n10 = 0
+.param n20 = {vrun}
+.param n30 = 0
+.param n40 = {vrun}
+.param n50 = {vrun/2}
 
-.ic v(xh.xdut.vint)={vstart} v(xh.xdut.xzoh.ha)={vstart} v(xh.xdut.xzoh.hb)={vstart}
-+ v(xh.xdut.sum)=0.3 v(xh.xdut.xint.xn.timer)={vdd} v(xh.xdut.xvco.n1)=0 v(xh.xdut.xvco.n2)={vdd}
-
-.save v(xh.xdut.drive_p) v(temperature)
-.csparam tsettle={tsettle}
-.csparam tstop={tstop}
-
-.control
-* low end of the supply range
-alter vsup dc=1.08
-alter vio dc=1.08
-alter ven dc=1.08
-tran 5n $&tstop
-meas tran tlow1 when v(xh.xdut.drive_p)=0.54 rise=1 td=$&tsettle
-meas tran tlow2 when v(xh.xdut.drive_p)=0.54 rise=7 td=$&tsettle
-let f_low_khz = 6e-3/(tlow2 - tlow1)
-let celsius = v(temperature)[0]
-
-* high end
-alter vsup dc=1.32
-alter vio dc=1.32
-alter ven dc=1.32
-tran 5n $&tstop
-meas tran thigh1 when v(xh.xdut.drive_p)=0.66 rise=1 td=$&tsettle
-meas tran thigh2 when v(xh.xdut.drive_p)=0.66 rise=7 td=$&tsettle
-let f_high_khz = 6e-3/(thigh2 - thigh1)
-
-* the low-supply figures stay in the first run's plot
-let f_low_khz = tran1.f_low_khz
-let celsius = tran1.celsius
-print f_low_khz f_high_khz
-
-* The locked period follows R, so a relative frequency change reads as
-* temperature through rsil's own slope, d ln R / dT, at this temperature
-* (TC1 3100 ppm/K and TC2 0.3 ppm/K^2 about 27 C, from the kit's card).
-let dt = celsius - 27
-let slope = (3100e-6 + 2*0.3e-6*dt)/(1 + 3100e-6*dt + 0.3e-6*dt*dt)
-let sens_c_per_v = abs(ln(f_high_khz/f_low_khz))/slope/0.24
-print celsius slope sens_c_per_v
-.endc
+.include benches/near_lock.spice
 .end

@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Post script of the loop and supply benches: settled figures from the files the deck wrote."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from wienfll.errors import MeasurementError  # noqa: E402
+from wienfll.near_lock import SUPPLY_LIMIT, TRIM_LIMIT, loop_figures  # noqa: E402
+
+# rsil's slope about 27 C, from the kit's r3_cmc card
+TC1, TC2 = 3100e-6, 0.3e-6
+SUPPLY_SPAN = 0.24
+
+
+def rsil_slope(celsius):
+    """d ln R / dT of rsil at `celsius`, per kelvin."""
+    dt = celsius - 27
+    return (TC1 + 2 * TC2 * dt) / (1 + TC1 * dt + TC2 * dt * dt)
+
+
+def sensitivity(f_low, f_high, celsius):
+    """Change of the locked frequency over the supply range, read as temperature per volt.
+
+    The locked period follows R, so a relative frequency change reads as
+    temperature through rsil's own slope at the die temperature.
+    """
+    if f_low <= 0 or f_high <= 0:
+        raise MeasurementError("both locked frequencies must be positive")
+    return abs(math.log(f_high / f_low)) / rsil_slope(celsius) / SUPPLY_SPAN
+
+
+def show(figures, suffix=""):
+    for name, value in figures.items():
+        print(f"{name}{suffix} = {value:.10g}")
+
+
+def main(bench):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if bench == "loop":
+        show(loop_figures(folder / "loop_run1.txt", folder / "loop_run1.info", TRIM_LIMIT))
+    elif bench == "supply":
+        if "SIGNOFF_TEMP" not in os.environ:
+            raise MeasurementError("SIGNOFF_TEMP is not set")
+        low = loop_figures(folder / "loop_run1.txt", folder / "loop_run1.info", SUPPLY_LIMIT)
+        high = loop_figures(folder / "loop_run2.txt", folder / "loop_run2.info", SUPPLY_LIMIT)
+        show({name: low[name] for name in ("f_drive_khz", "f_corr_pct", "est_err_mv", "vctrl_mean")}, "_low")
+        show({name: high[name] for name in ("f_drive_khz", "f_corr_pct", "est_err_mv", "vctrl_mean")}, "_high")
+        print(f"sens_c_per_v = {sensitivity(low['f_drive_khz'], high['f_drive_khz'], float(os.environ['SIGNOFF_TEMP'])):.6g}")
+    else:
+        raise MeasurementError(f"no bench {bench!r}: loop or supply")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else "")
+    except MeasurementError as error:
+        print(f"settled: {error}", file=sys.stderr)
+        sys.exit(1)
