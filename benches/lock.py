@@ -1,51 +1,130 @@
 #!/usr/bin/env python3
-"""Lock bench: frequency 150 us after release against a separate near-lock run."""
+"""Lock bench: frequency 150 us after release against the same run's settled final frequency."""
 
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wienfll.deck import bench_body, kit_cells, run_ngspice, set_param, signoff_inputs, subckt_names  # noqa: E402
 from wienfll.errors import MeasurementError  # noqa: E402
+from wienfll.near_lock import TRIM_LIMIT, read_info  # noqa: E402
+from wienfll.settle import read_columns, rising_edges, settle  # noqa: E402
+
+DRIVE = "v(xh.xdut.drive_p)"
+CONTROL = "v(xh.xdut.vctrl)"
+INTEGRATOR = "v(xh.xdut.vint)"
+VCM = "v(xh.xdut.vcm)"
+RESET = "v(xh.xdut.xint.xn.rst)"
+
+# the lock figure is taken over three whole periods from here on
+MEASURE_AFTER = 144e-6
+# the final frequency comes from the whole periods after this
+WINDOWS_AFTER = 104e-6
+# a loop that sits this close to its preset or to a rail has not moved
+STILL = 0.02
 
 
 def error_pct(frequency, final):
     if final <= 0:
-        raise MeasurementError("the near-lock run gave no positive frequency")
+        raise MeasurementError("the settled final frequency is not positive")
     return 100.0 * abs(frequency - final) / final
+
+
+def check_moved(control, preset, supply):
+    """Fail where the control voltage sits within STILL of the preset or of a rail."""
+    if abs(control - preset) <= STILL:
+        raise MeasurementError(f"the loop did not move: vctrl {control:.4f} V is within 20 mV of its preset {preset:.4f} V")
+    if control <= STILL or control >= supply - STILL:
+        raise MeasurementError(f"the loop sits at a rail: vctrl {control:.4f} V")
+
+
+def frequency_from(edges, start, periods=3):
+    """Mean frequency over `periods` whole periods from the first rising edge after `start`."""
+    later = edges[edges >= start]
+    if len(later) < periods + 1:
+        raise MeasurementError(f"fewer than {periods} whole periods after {start * 1e6:g} us")
+    return periods / (later[periods] - later[0]), later[0], later[periods]
+
+
+def release_figures(run_file, info_file, limit, measure_after=MEASURE_AFTER, windows_after=WINDOWS_AFTER):
+    """Figures of one release run: frequency 150 us after release, settled final frequency, preset."""
+    info = read_info(info_file, ["supply", "trelease", "tstop"])
+    columns = read_columns(run_file, [DRIVE, CONTROL, INTEGRATOR, VCM, RESET])
+    times = columns["time"]
+    if times[-1] < info["tstop"] * (1 - 1e-6):
+        raise MeasurementError(f"the run stopped at {times[-1] * 1e6:.3f} us, before its end")
+    supply, release = info["supply"], info["trelease"]
+
+    # the integrator's preset, where its reset ends
+    falls = rising_edges(times, -columns[RESET], -supply / 2, low=-0.8 * supply)
+    falls = falls[falls > release]
+    if len(falls) == 0:
+        raise MeasurementError("the integrator was never released")
+    preset = float(np.interp(falls[0], times, columns[INTEGRATOR]))
+
+    edges = rising_edges(times, columns[DRIVE], supply / 2)
+    frequency, start, end = frequency_from(edges, release + measure_after)
+    inside = (times >= start) & (times <= end)
+    control = float(np.trapezoid(columns[CONTROL][inside], times[inside]) / (end - start))
+    check_moved(control, preset, supply)
+
+    final = settle(edges[edges >= release + windows_after], limit)
+
+    # excursion of the reference node from its value at the end, from the release on
+    vcm_end = float(np.trapezoid(columns[VCM][inside], times[inside]) / (end - start))
+    after = (times >= release) & (times <= end)
+    excursion = float(np.max(np.abs(columns[VCM][after] - vcm_end)))
+    return {
+        "f_150us_khz": frequency / 1e3,
+        "f_final_khz": final.final / 1e3,
+        "f_corr_pct": 100 * final.correction,
+        "err_pct": error_pct(frequency, final.final),
+        "vctrl_150us": control,
+        "preset_v": preset,
+        "release_us": 1e6 * (falls[0] - release),
+        "vcm_excursion_mv": 1e3 * excursion,
+    }, final.final
+
+
+def run_case(folder, name, header, netlist, body):
+    provided = subckt_names(netlist)
+    text = "\n".join(["* lock bench, " + name, header, netlist, kit_cells(body, provided), body])
+    run_ngspice(folder, name, text, [])
+    for suffix in ("txt", "info"):
+        source = folder / f"release_run.{suffix}"
+        if not source.is_file():
+            raise MeasurementError(f"the {name} run wrote no {source.name}")
+        source.replace(folder / f"{name}.{suffix}")
+    return folder / f"{name}.txt", folder / f"{name}.info"
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = signoff_inputs()
-    provided = subckt_names(netlist)
-    if "SIGNOFF_VDD" not in os.environ:
-        raise MeasurementError("SIGNOFF_VDD is not set")
+    for variable in ("SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP"):
+        if variable not in os.environ:
+            raise MeasurementError(f"{variable} is not set")
     supply = float(os.environ["SIGNOFF_VDD"])
+    release = bench_body(ROOT / "benches" / "release.sp", ROOT, subckt_names(netlist))
 
-    loop = bench_body(ROOT / "benches" / "loop.sp", ROOT, provided)
-    release = bench_body(ROOT / "benches" / "release.sp", ROOT, provided)
-    decks = {
-        "near_lock": (loop, ["f_drive_khz"]),
-        "enable": (release, ["f_release_khz", "vcm_excursion_mv"]),
-        "test_mode": (set_param(set_param(release, "en0", supply), "tm0", supply),
-                      ["f_release_khz", "vcm_excursion_mv"]),
-    }
-    results = {}
-    for name, (body, figures) in decks.items():
-        results[name] = run_ngspice(folder, name, "\n".join(["* lock bench, " + name, header, netlist, kit_cells(body, provided), body]),
-                            figures)
+    enable, final = release_figures(*run_case(folder, "enable", header, netlist, release), TRIM_LIMIT)
+    for name, value in enable.items():
+        print(f"{name} = {value:.6g}", flush=True)
 
-    final = results["near_lock"]["f_drive_khz"]
-    print("f_final_khz = %.4f" % final)
-    print("f_150us_khz = %.4f" % results["enable"]["f_release_khz"])
-    print("err_pct = %.4f" % error_pct(results["enable"]["f_release_khz"], final))
-    print("err_test_mode_pct = %.4f" % error_pct(results["test_mode"]["f_release_khz"], final))
-    print("vcm_excursion_mv = %.2f" % results["enable"]["vcm_excursion_mv"])
-    print("vcm_excursion_test_mode_mv = %.2f" % results["test_mode"]["vcm_excursion_mv"])
+    # The test-mode exit does not depend on the lock point, so it runs once,
+    # at the typical corner and room temperature. Its error is against the
+    # final frequency of the enable run, which has the same corner and temperature.
+    if os.environ["SIGNOFF_CORNER"] == "typ" and float(os.environ["SIGNOFF_TEMP"]) == 27:
+        body = set_param(set_param(release, "en0", supply), "tm0", supply)
+        test_mode, _ = release_figures(*run_case(folder, "test_mode", header, netlist, body), TRIM_LIMIT)
+        print(f"err_test_mode_pct = {error_pct(test_mode['f_150us_khz'] * 1e3, final):.6g}")
+        for name in ("vctrl_150us", "preset_v", "vcm_excursion_mv"):
+            print(f"{name}_test_mode = {test_mode[name]:.6g}")
 
 
 if __name__ == "__main__":
