@@ -1,22 +1,39 @@
 #!/usr/bin/env python3
-"""Trim bench: the loop near lock at seven temperatures, then a three-point trim."""
+"""Trim bench: the loop settled near lock at seven temperatures, then a three-point trim."""
 
 import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wienfll.deck import bench_body, kit_cells, run_ngspice, set_param, set_temperature, signoff_inputs, subckt_names  # noqa: E402
-from wienfll.trim import CHECK_TEMPERATURES, residuals  # noqa: E402
 from wienfll.errors import MeasurementError  # noqa: E402
+from wienfll.near_lock import TRIM_LIMIT, loop_figures, read_info  # noqa: E402
+from wienfll.trim import CHECK_TEMPERATURES, residuals  # noqa: E402
 
 LOOP_DECK = ROOT / "benches" / "loop.sp"
 
-# Runs go outward from room temperature, each starting from the control
-# voltage extrapolated from the runs already done, so every run starts near lock.
+# Runs go outward from room temperature. Each after the first starts from a
+# copy of the nearest run's end, with the integrator moved to the control
+# voltage extrapolated from the runs already made. Each run depends on the
+# ones before it, so they run one after another.
 ORDER = (15.0, 42.5, -12.5, 70.0, -40.0, 97.5, 125.0)
+
+# the copied nodes: deck parameter, and its name in a run's info file
+STATE = (("vint0", "end_vint"), ("ha0", "end_ha"), ("hb0", "end_hb"), ("sum0", "end_sum"), ("vcm0", "end_vcm"),
+         ("miller0", "end_miller"), ("cz0", "end_cz"), ("rp0", "end_rp"), ("xp0", "end_xp"), ("rn0", "end_rn"),
+         ("xn0", "end_xn"), ("n10", "end_n1"), ("n20", "end_n2"), ("n30", "end_n3"), ("n40", "end_n4"),
+         ("n50", "end_n5"))
+SHIFTED = ("vint0", "ha0", "hb0")
+
+# A start copied from a run near lock needs one short estimate stage, and a
+# second where the extrapolation was poor.
+STAGE_PERIODS = 5
+STAGES = 2
 
 
 def label(temperature):
@@ -25,27 +42,47 @@ def label(temperature):
     return text.replace(".", "p")
 
 
-def start_voltage(done, temperature):
-    """Control voltage to start from, or None for the loop deck's own."""
+def control_estimate(done, temperature):
+    """Locked control voltage at `temperature`, extrapolated from the runs in `done`.
+
+    A polynomial through the nearest runs, of the first order from two and
+    the second from three; from one run, its own voltage.
+    """
     if not done:
-        return None
-    nearest = sorted(done, key=lambda t: abs(t - temperature))[:2]
+        raise MeasurementError("no run to extrapolate from")
+    nearest = sorted(done, key=lambda t: (abs(t - temperature), t))[:3]
     if len(nearest) == 1:
         return done[nearest[0]]
-    (t1, t2) = nearest
-    slope = (done[t2] - done[t1]) / (t2 - t1)
-    return done[t1] + slope * (temperature - t1)
+    coefficients = np.polyfit(nearest, [done[t] for t in nearest], len(nearest) - 1)
+    return float(np.polyval(coefficients, temperature))
 
 
-def run_loop(header, netlist, body, temperature, vstart, folder):
+def start_from(body, info, target):
+    """The loop deck set to start from the state in `info`, moved onto `target`."""
+    shift = target - info["end_vctrl"]
+    for parameter, key in STATE:
+        value = info[key] + (shift if parameter in SHIFTED else 0.0)
+        body = set_param(body, parameter, value)
+    body = set_param(body, "tcoarse", STAGE_PERIODS * info["period"])
+    return set_param(body, "stages", STAGES)
+
+
+def run_loop(header, netlist, body, temperature, folder):
+    name = "loop_" + label(temperature)
     deck = "\n".join([
         "* trim run at %g C" % temperature,
         set_temperature(header, temperature),
         netlist,
         kit_cells(body, subckt_names(netlist)),
-        body if vstart is None else set_param(body, "vstart", vstart),
+        body,
     ])
-    return run_ngspice(folder, "loop_" + label(temperature), deck, ["f_drive_khz", "vctrl_mean"])
+    run_ngspice(folder, name, deck, [])
+    for suffix in ("txt", "info"):
+        source = folder / f"loop_run1.{suffix}"
+        if not source.is_file():
+            raise MeasurementError(f"the run at {temperature:g} C wrote no {source.name}")
+        source.replace(folder / f"{name}.{suffix}")
+    return folder / f"{name}.txt", folder / f"{name}.info"
 
 
 def main():
@@ -53,14 +90,21 @@ def main():
     header, netlist = signoff_inputs()
     body = bench_body(LOOP_DECK, ROOT, subckt_names(netlist))
 
-    periods = {}
-    controls = {}
+    periods, controls, ends = {}, {}, {}
     for temperature in ORDER:
-        vstart = start_voltage(controls, temperature)
-        figures = run_loop(header, netlist, body, temperature, vstart, folder)
+        deck = body
+        if ends:
+            nearest = min(ends, key=lambda t: (abs(t - temperature), t))
+            deck = start_from(body, ends[nearest], control_estimate(controls, temperature))
+        run_file, info_file = run_loop(header, netlist, deck, temperature, folder)
+        figures = loop_figures(run_file, info_file, TRIM_LIMIT)
+        ends[temperature] = read_info(info_file, ["end_vctrl", "period"] + [key for _, key in STATE])
         periods[temperature] = 1e-3 / figures["f_drive_khz"]
         controls[temperature] = figures["vctrl_mean"]
-        print("f_khz_%s = %.6f" % (label(temperature), figures["f_drive_khz"]), flush=True)
+        suffix = label(temperature)
+        print("f_khz_%s = %.6f" % (suffix, figures["f_drive_khz"]), flush=True)
+        print("f_corr_pct_%s = %.6f" % (suffix, figures["f_corr_pct"]), flush=True)
+        print("est_err_mv_%s = %.4f" % (suffix, figures["est_err_mv"]), flush=True)
 
     errors = residuals(periods)
     for temperature in CHECK_TEMPERATURES:

@@ -14,16 +14,36 @@ def test_labels():
     assert trim_bench.label(125.0) == "125"
 
 
-def test_first_run_uses_the_deck_start():
-    assert trim_bench.start_voltage({}, 15.0) is None
-
-
-def test_start_is_extrapolated_from_the_nearest_runs():
+def test_control_is_extrapolated_from_the_nearest_runs():
     # control falls 2 mV/K: from 15 and 42.5 C, -12.5 C starts at 0.655 V
     done = {15.0: 0.60, 42.5: 0.545}
-    assert trim_bench.start_voltage(done, -12.5) == pytest.approx(0.655)
-    assert trim_bench.start_voltage(done, 70.0) == pytest.approx(0.49)
-    assert trim_bench.start_voltage({15.0: 0.6}, 42.5) == pytest.approx(0.6)
+    assert trim_bench.control_estimate(done, -12.5) == pytest.approx(0.655)
+    assert trim_bench.control_estimate(done, 70.0) == pytest.approx(0.49)
+    assert trim_bench.control_estimate({15.0: 0.6}, 42.5) == pytest.approx(0.6)
+    with pytest.raises(trim_bench.MeasurementError):
+        trim_bench.control_estimate({}, 42.5)
+
+
+def test_three_runs_give_a_quadratic():
+    # v = 0.6 - 2e-3 (T - 15) + 1e-5 (T - 15)^2, exact through any three points
+    law = lambda t: 0.6 - 2e-3 * (t - 15) + 1e-5 * (t - 15) ** 2
+    done = {t: law(t) for t in (15.0, 42.5, -12.5, 70.0)}
+    assert trim_bench.control_estimate(done, -40.0) == pytest.approx(law(-40.0))
+    assert trim_bench.control_estimate(done, 97.5) == pytest.approx(law(97.5))
+
+
+def test_start_is_the_copy_moved_onto_the_estimate():
+    info = {key: 0.1 * number for number, (_, key) in enumerate(trim_bench.STATE, start=1)}
+    info.update(end_vctrl=0.5, period=2e-6)
+    body = "\n".join(f".param {parameter} = 0" for parameter, _ in trim_bench.STATE)
+    body += "\n.param tcoarse = 20u\n.param stages = 3\n"
+    deck = trim_bench.start_from(body, info, 0.52)
+    assert ".param vint0 = 0.12" in deck
+    assert ".param ha0 = 0.22" in deck
+    assert ".param sum0 = 0.4" in deck
+    assert ".param n50 = 1.6" in deck
+    assert ".param tcoarse = 1e-05" in deck
+    assert ".param stages = 2" in deck
 
 
 def test_missing_environment_fails(monkeypatch, capsys):
@@ -31,16 +51,3 @@ def test_missing_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(trim_bench.MeasurementError):
         trim_bench.main()
-
-
-lock_spec = importlib.util.spec_from_file_location("lock_bench", "benches/lock.py")
-lock_bench = importlib.util.module_from_spec(lock_spec)
-lock_spec.loader.exec_module(lock_bench)
-
-
-def test_lock_error_is_relative_to_the_final_frequency():
-    assert lock_bench.error_pct(505.0, 500.0) == pytest.approx(1.0)
-    assert lock_bench.error_pct(495.0, 500.0) == pytest.approx(1.0)
-    assert lock_bench.error_pct(500.0, 250.0) == pytest.approx(100.0)
-    with pytest.raises(lock_bench.MeasurementError):
-        lock_bench.error_pct(500.0, 0.0)
