@@ -102,10 +102,11 @@ its margin goes, low where only a later part is affected.
        never comes, or the integrator sits at a rail, the frequency at
        150 us equals that at 250 us and the error reads 0%.
      - high
-     - The final frequency comes from a separate run started near lock at
-       the same corner and temperature. The bench fails if either run
-       gives no frequency.
-     - lock bench
+     - The final frequency comes from the enable run's own last windows,
+       settled by the same code as the near-lock benches. The bench fails
+       when the integrator is never released, and when vctrl 150 us after
+       release lies within 20 mV of the preset or of a rail.
+     - lock bench; a run with en held low, in doc/failures.rst
    * - R11
      - The supply budget was spent without the delay skew between the
        drive and chop paths, which depends on VDD. 150 ps against 100 ps
@@ -117,3 +118,23 @@ its margin goes, low where only a later part is affected.
        because from 1.08 V it would halve the switch overdrive.
      - loop bench prints the drive-to-chop skew; supply bench measures the
        total
+   * - R12
+     - A lock bench that takes its reference from its own run from en
+       passes a loop held at its preset: at the fast corner the reference
+       never moves, reads as settled, and the error reads 0%.
+     - high
+     - No reference run is taken from the enable run. The final frequency
+       is the enable run's own settled one, and the moved check of R10
+       rejects a loop held at its preset or at a rail.
+     - lock bench at every corner and temperature
+   * - R14
+     - A settling check on the last two windows passes unsettled figures
+       (a tail whose last windows differ by D is 2.5 to 7 D from its final
+       value) and fails settled ones.
+     - high
+     - Three equal windows of at least four whole periods, steps that
+       shrink with a ratio between 0 and 0.9, a geometric extrapolation,
+       and a limit on its correction of 0.006% (trim, loop, lock) or
+       0.003% (supply). Runs start from their own lock estimate and last
+       tau ln(e0/limit) before the windows.
+     - tests/test_settle.py; every near-lock bench prints its correction

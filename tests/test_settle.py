@@ -110,7 +110,7 @@ def steps(shares, periods=4):
 
 
 def test_steps_under_the_floor_count_as_settled():
-    # steps of 2e-5 and 1.6e-5 (ratio 0.8) are under the floor of 2.5e-5
+    # steps of 2e-5 and 1.6e-5 (ratio 0.8) are under the floor of 3e-5
     result = settle(steps((0.0, 2e-5, 3.6e-5)), TRIM)
     assert math.isnan(result.ratio)
     assert result.correction == pytest.approx(1.6e-5, rel=1e-3)

@@ -19,7 +19,7 @@ MAX_RATIO = 0.9
 
 # Window differences below this share of the frequency are simulator noise
 # (see settle), for windows of at least MIN_PERIODS periods.
-RESOLUTION = 2.5e-5
+RESOLUTION = 3e-5
 MIN_PERIODS = 4
 
 
@@ -123,12 +123,14 @@ def settle(edges, limit, floor=RESOLUTION):
     A settled run leaves d1 and d2 at the simulator's resolution, where
     their ratio is noise. When both are at most `floor` times f3 (or the
     limit, if that is lower), the run counts as settled with final = f3 and
-    correction |d2|/f3. The floor of 2.5e-5 is three standard deviations of
-    d on the whole loop at typical, where the drive edges jitter by about
-    40 ps from one period to the next (1.75e-5 of the frequency a period,
-    8e-6 for the difference of two four-period windows). The benches make
-    each window at least one loop time constant long, so r is below 0.37
-    and a geometric tail hidden under the floor holds at most 0.6 of it.
+    correction |d2|/f3. The floor of 3e-5 is nearly four standard
+    deviations of d on the whole loop at typical, where the drive edges
+    jitter by about 40 ps from one period to the next (1.75e-5 of the
+    frequency a period, 8e-6 for the difference of two four-period
+    windows; one settled run gave 2.5e-5). Four periods are 8 us at typical
+    and 13 us at the fast corner, longer than the loop's time constant there
+    (4.4 and 8 to 10 us), so r is below 0.37 and a geometric tail hidden
+    under the floor holds at most 0.6 of it.
     """
     if not 0 < limit < 1:
         raise MeasurementError(f"the settling limit {limit!r} must be a share of the frequency")
