@@ -117,7 +117,7 @@ def run_ngspice(folder, name, text, figures):
     A non-zero exit, an error in the output, or a figure that is missing or
     unreadable fails.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     write_spiceinit(folder)
     deck_path = folder / (name + ".sp")
     deck_path.write_text(text)
