@@ -75,9 +75,9 @@ def release_figures(run_file, info_file, limit, measure_after=MEASURE_AFTER, win
 
     final = settle(edges[edges >= release + windows_after], limit)
 
-    # excursion of the reference node from its value at the end, from the release on
+    # excursion of the reference node from its value at 150 us, from the integrator's release on
     vcm_end = float(np.trapezoid(columns[VCM][inside], times[inside]) / (end - start))
-    after = (times >= release) & (times <= end)
+    after = (times >= falls[0]) & (times <= end)
     excursion = float(np.max(np.abs(columns[VCM][after] - vcm_end)))
     return {
         "f_150us_khz": frequency / 1e3,
