@@ -27,6 +27,7 @@ MEASURE_AFTER = 144e-6
 WINDOWS_AFTER = 104e-6
 # a loop that sits this close to its preset or to a rail has not moved
 STILL = 0.02
+PRESET_SPAN = 1e-6
 
 
 def error_pct(frequency, final):
@@ -60,12 +61,17 @@ def release_figures(run_file, info_file, limit, measure_after=MEASURE_AFTER, win
         raise MeasurementError(f"the run stopped at {times[-1] * 1e6:.3f} us, before its end")
     supply, release = info["supply"], info["trelease"]
 
-    # the integrator's preset, where its reset ends
+    # The integrator's preset is its mean output over the microsecond before
+    # its reset ends: held in test mode, the output still carries the
+    # demodulated ripple, tens of mV at the moment of release.
     falls = rising_edges(times, -columns[RESET], -supply / 2, low=-0.8 * supply)
     falls = falls[falls > release]
     if len(falls) == 0:
         raise MeasurementError("the integrator was never released")
-    preset = float(np.interp(falls[0], times, columns[INTEGRATOR]))
+    held = (times >= falls[0] - PRESET_SPAN) & (times <= falls[0])
+    if np.count_nonzero(held) < 2:
+        raise MeasurementError("no points in the microsecond before the release")
+    preset = float(np.trapezoid(columns[INTEGRATOR][held], times[held]) / (times[held][-1] - times[held][0]))
 
     edges = rising_edges(times, columns[DRIVE], supply / 2)
     frequency, start, end = frequency_from(edges, release + measure_after)
