@@ -147,3 +147,75 @@ left are the charge injection of the chopper and hold switches, which scales
 with their overdrive, a fixed offset current into the summing node against a
 demodulator gain that scales with VDD, and the drive-to-chop skew. None has
 been isolated yet, so no attempt at the limit is recorded.
+
+Restarting the loop near lock
+-----------------------------
+The loop-level benches restart the whole loop near lock from ``.ic``
+presets. With only the integrator output and the two hold capacitors preset,
+every start kicked the integrator: the first held value came 26 mV above the
+preset at typical (from 0.540 V) and 34 mV above it at the fast corner (from
+0.417 V), 7 and 10% of frequency, before the loop pulled it back with its
+own time constant. The bridge capacitors start from the DC operating point,
+with the drive at a rail, and their surplus charge runs into the summing
+node in the first microsecond.
+
+We then copied the slow nodes from an earlier run at a rising drive edge:
+bridge capacitors, summing node, vcm, hold capacitors and the five ring
+nodes, with the integrator and the hold moved onto the estimate. The first
+restart at typical landed 17 mV low, because the divider's flops came out of
+the operating point in another quarter (drive low, chop high) than the one
+in which the copy was taken (drive high, chop high). With the flops' latch
+nodes preset as well, it landed 10 mV high. The OTA's Miller node came from
+the operating point, where a millivolt at the OTA input puts it near a rail,
+and vint jumped by 8.5 mV in the first 30 ns. With the Miller node copied
+too, the first period after a restart is within 0.05% of the final frequency
+at typical and 0.003% at the fast corner.
+
+The control voltage at lock is estimated from three one-period windows at
+the end of a short run (Aitken). From the generic 0.55 V start at the fast
+corner, where the lock is at 0.414 V, a 20 us run gives an estimate 2.9 mV
+low, because the loop's rate rises as it nears lock. A second stage of five
+periods from the copied state brought it within 0.1 mV, so the benches run
+up to three stages and stop once the estimate's own correction is small.
+
+Frequency jitter at the typical corner
+--------------------------------------
+Settled at typical, the loop's period wanders from one period to the next
+by 1.75e-5 of the frequency (about 40 ps of a 2 us period), and the high
+time of the drive varies by 80 ps peak to peak. The difference of two
+two-period windows then has a standard deviation of 1.8e-5 and of two
+four-period windows 8e-6, against a settling limit of 6e-5 (trim) and 3e-5
+(supply). The same happens at 1.32 V, but not at 1.08 V at typical or at the
+fast corner, where successive periods agree within 1e-6. The settling code
+therefore takes windows of at least four periods and counts steps below 3e-5
+as noise. The cause is not found yet. A period that moves with the
+simulator's steps rather than with the circuit is a fault to find, and the
+divider's flops are the first suspect.
+
+Lock bench preset taken at the release instant
+----------------------------------------------
+The lock bench first took the integrator's preset as vint at the moment its
+reset ends. In the test-mode case at typical this failed the bench's own
+moved check: vint was 0.5399 V at the release and vctrl 0.5402 V at 150 us.
+Held in test mode, the VCO and divider keep running, and the integrator's
+output carries the demodulated ripple through its preset path (0.54 to
+0.63 V over a bridge period), so the sample was a ripple value that fell on
+the lock voltage by chance. The preset is now the mean of vint over the
+microsecond before the release, 0.640 V after en and 0.619 V after test
+mode at typical. Note also that after en, vctrl sits near 0.03 V for about
+10 us, with the VCO at its floor, until the first drive edge moves the
+preset into the hold.
+
+Lock bench with the release held off
+------------------------------------
+To show that the lock bench fails a loop that is never released, it was run
+once on a copy of itself whose release deck holds en low for the whole run
+(``ven en_src 0 {en0}`` in place of the pulse), at typical and 27 C::
+
+    signoff sim held.toml lock --corner typ --at temp=27
+
+The copy failed as it should, after 116 s of CPU: ``lock: the integrator
+was never released``, and the row lock_time was reported as not measured.
+With en held low the bias, VCO and divider are off, so there is also no
+drive edge to measure. A loop held in test mode, or held by a timer that
+never runs out, fails the same way, since its integrator reset never ends.
