@@ -66,6 +66,7 @@ let t_tau = 0
 let v_estimate = 0
 let f_estimate = 0
 let t_settle = 0
+let t_total = 0
 while const.n_run < runs
   let const.v_supply = supply1
   if const.n_run > 0
@@ -84,6 +85,7 @@ while const.n_run < runs
   while const.is_done < 1
     reset
     tran 5n $&const.t_length
+    let const.t_total = const.t_total + const.t_length
     let half = const.v_supply/2
     if const.is_final > 0
       if const.n_run < 1
@@ -227,6 +229,7 @@ while const.n_run < runs
   echo "stages $&const.n_stage" >> $info
   echo "period $&const.t_period" >> $info
   echo "tau $&const.t_tau" >> $info
+  echo "simulated $&const.t_total" >> $info
   echo "end_vctrl $&v3" >> $info
   echo "end_vint $&vint_copy" >> $info
   echo "end_ha $&ha_copy" >> $info

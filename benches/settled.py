@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wienfll.errors import MeasurementError  # noqa: E402
-from wienfll.near_lock import SUPPLY_LIMIT, TRIM_LIMIT, loop_figures  # noqa: E402
+from wienfll.near_lock import SUPPLY_LIMIT, TRIM_LIMIT, loop_figures, read_info  # noqa: E402
 
 # rsil's slope about 27 C, from the kit's r3_cmc card
 TC1, TC2 = 3100e-6, 0.3e-6
@@ -43,6 +43,7 @@ def main(bench):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if bench == "loop":
         show(loop_figures(folder / "loop_run1.txt", folder / "loop_run1.info", TRIM_LIMIT))
+        print(f"sim_us = {1e6 * read_info(folder / 'loop_run1.info', ['simulated'])['simulated']:.1f}")
     elif bench == "supply":
         if "SIGNOFF_TEMP" not in os.environ:
             raise MeasurementError("SIGNOFF_TEMP is not set")
@@ -50,6 +51,7 @@ def main(bench):
         high = loop_figures(folder / "loop_run2.txt", folder / "loop_run2.info", SUPPLY_LIMIT)
         show({name: low[name] for name in ("f_drive_khz", "f_corr_pct", "est_err_mv", "vctrl_mean")}, "_low")
         show({name: high[name] for name in ("f_drive_khz", "f_corr_pct", "est_err_mv", "vctrl_mean")}, "_high")
+        print(f"sim_us = {1e6 * read_info(folder / 'loop_run2.info', ['simulated'])['simulated']:.1f}")
         print(f"sens_c_per_v = {sensitivity(low['f_drive_khz'], high['f_drive_khz'], float(os.environ['SIGNOFF_TEMP'])):.6g}")
     else:
         raise MeasurementError(f"no bench {bench!r}: loop or supply")

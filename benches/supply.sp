@@ -14,7 +14,7 @@ Supply sensitivity, the loop settled near lock at both ends of the supply range
 
 * settling limit and window length for the figures
 .param accuracy = 3e-5
-.param periods = 4
+.param periods = 6
 
 * generic preset: the bridge capacitors at their mean charge, and a ring
 * state with one stage in transition

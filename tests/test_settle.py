@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from wienfll.errors import MeasurementError
-from wienfll.settle import read_columns, rising_edges, settle, window_frequencies
+from wienfll.settle import read_columns, rising_edges, settle, step_noise, window_frequencies
 
 CASES = Path("tests/cases/settle")
 TRIM = 6e-5
@@ -73,17 +73,20 @@ def test_ramp_never_settles():
         settle(np.array(edges), TRIM)
 
 
+def period_edges(shares):
+    """Edges of periods at 500 kHz times (1 + share), one share a period."""
+    return np.concatenate([[0.0], np.cumsum(1 / (500e3 * (1 + np.asarray(shares))))])
+
+
 def test_ringing_tail_fails():
-    # window frequencies 500.1, 499.95, 500.02 kHz: the steps change sign
-    edges, t = [0.0], 0.0
-    for frequency in (500.1e3, 499.95e3, 500.02e3):
-        for _ in range(4):
-            t += 1 / frequency
-            edges.append(t)
-    result_windows = window_frequencies(edges)[0]
-    assert result_windows == pytest.approx((500.1e3, 499.95e3, 500.02e3))
+    # a ringing of eight periods: the four-period windows alternate about the
+    # final value, so the steps change sign
+    k = np.arange(12)
+    edges = period_edges(1e-4 * np.cos(np.pi * k / 4) * np.exp(-k / 20))
+    frequencies = window_frequencies(edges)[0]
+    assert (frequencies[1] - frequencies[0]) * (frequencies[2] - frequencies[1]) < 0
     with pytest.raises(MeasurementError, match="ratio"):
-        settle(np.array(edges), TRIM)
+        settle(edges, TRIM)
 
 
 def test_flat_run_within_the_floor():
@@ -109,18 +112,51 @@ def steps(shares, periods=4):
     return np.array(edges)
 
 
-def test_steps_under_the_floor_count_as_settled():
-    # steps of 2e-5 and 1.6e-5 (ratio 0.8) are under the floor of 3e-5
-    result = settle(steps((0.0, 2e-5, 3.6e-5)), TRIM)
+def test_noise_of_independent_periods():
+    # periods spread by 2e-5 each: a step between 40-period windows spreads by 2e-5 sqrt(2/40)
+    shares = np.random.default_rng(1).normal(0.0, 2e-5, 120)
+    assert step_noise(period_edges(shares), 40) == pytest.approx(2e-5 * np.sqrt(2 / 40), rel=0.2)
+
+
+def test_smooth_tail_is_not_noise():
+    assert step_noise(exponential_edges(500e3, 1e-4, 8e-6, 13), 4) < 2e-6
+
+
+def test_noisy_settled_run_passes_under_its_floor():
+    # periods spread by 1e-5, as at typical and 15 C, six to a window: the
+    # steps are noise
+    for seed in range(10):
+        shares = np.random.default_rng(seed).normal(0.0, 1e-5, 18)
+        result = settle(period_edges(shares), TRIM)
+        assert result.periods == 6
+        assert 0.4 < result.noise / (1e-5 * np.sqrt(2 / 6)) < 2
+        assert math.isnan(result.ratio)
+        assert result.final == pytest.approx(500e3, rel=2e-5)
+
+
+def test_too_noisy_to_judge_fails():
+    shares = np.random.default_rng(3).normal(0.0, 5e-5, 18)
+    with pytest.raises(MeasurementError, match="too noisy"):
+        settle(period_edges(shares), TRIM)
+    shares = np.random.default_rng(3).normal(0.0, 2.8e-5, 18)
+    with pytest.raises(MeasurementError, match="too noisy"):
+        settle(period_edges(shares), SUPPLY)
+
+
+def test_floor_is_at_least_a_tenth_of_the_limit():
+    # no noise: steps of 4e-6 and 3e-6 on a smooth tail are under 6e-6 for
+    # trim, and judged by their ratio for a limit ten times tighter
+    k = np.arange(12)
+    edges = period_edges(-1e-5 * 0.93 ** k)
+    result = settle(edges, TRIM)
     assert math.isnan(result.ratio)
-    assert result.correction == pytest.approx(1.6e-5, rel=1e-3)
-    assert settle(steps((0.0, 2e-5, 3.6e-5)), SUPPLY).correction == pytest.approx(1.6e-5, rel=1e-3)
+    assert settle(edges, 6e-6).ratio == pytest.approx(0.93 ** 4, rel=0.02)
 
 
 def test_floor_never_exceeds_the_limit():
-    # with a limit of 1e-5 the same steps are judged by their ratio, and the
-    # extrapolation (4 times the last step) fails
-    with pytest.raises(MeasurementError, match="not settled"):
+    # the jumps between these windows read as noise of 3.3e-6, and four
+    # times that is over a limit of 1e-5
+    with pytest.raises(MeasurementError, match="too noisy"):
         settle(steps((0.0, 2e-5, 3.6e-5)), 1e-5)
 
 
@@ -132,12 +168,15 @@ def test_one_step_over_the_floor_is_extrapolated():
     assert result.final == pytest.approx(500e3 * (1 + 6.25e-5), rel=1e-9)
 
 
-def test_jitter_of_a_settled_loop_passes():
-    # 40 ps of edge jitter on 2 us periods, as the loop shows at typical
+def test_edge_jitter_of_a_settled_loop_passes():
+    # 15 ps of edge jitter on 2 us periods passes the trim limit, 40 ps is
+    # too much for the supply limit
     for seed in range(10):
-        jitter = np.random.default_rng(seed).normal(0.0, 40e-12, 13)
-        result = settle(np.arange(13) * 2e-6 + jitter, SUPPLY)
-        assert result.final == pytest.approx(500e3, rel=2e-5)
+        jitter = np.random.default_rng(seed).normal(0.0, 15e-12, 19)
+        assert settle(np.arange(19) * 2e-6 + jitter, TRIM).final == pytest.approx(500e3, rel=3e-5)
+    jitter = np.random.default_rng(0).normal(0.0, 40e-12, 19)
+    with pytest.raises(MeasurementError, match="too noisy"):
+        settle(np.arange(19) * 2e-6 + jitter, SUPPLY)
 
 
 def test_windows_need_four_periods():

@@ -16,11 +16,12 @@ import numpy as np
 from .errors import MeasurementError
 
 MAX_RATIO = 0.9
-
-# Window differences below this share of the frequency are simulator noise
-# (see settle), for windows of at least MIN_PERIODS periods.
-RESOLUTION = 3e-5
 MIN_PERIODS = 4
+
+# The floor below which both window steps count as noise: four standard
+# deviations of a step, and never less than a tenth of the limit (see settle).
+NOISE_SIGMAS = 4.0
+FLOOR_SHARE_OF_LIMIT = 0.1
 
 
 @dataclass(frozen=True)
@@ -31,6 +32,7 @@ class Settled:
     ratio: float
     periods: int
     bounds: tuple
+    noise: float
 
 
 def read_columns(path, names):
@@ -111,7 +113,20 @@ def window_frequencies(edges, least=1):
     return frequencies, periods, bounds
 
 
-def settle(edges, limit, floor=RESOLUTION):
+def step_noise(edges, periods):
+    """Standard deviation of a window step, as a share of the frequency.
+
+    The period-to-period scatter is taken from second differences of the
+    single-period frequencies, which a smooth settling tail hardly moves:
+    for independent periods of spread s, they spread by s sqrt(6). A step
+    between two windows of n periods then spreads by s sqrt(2/n).
+    """
+    single = 1 / np.diff(np.asarray(edges, dtype=float)[-(3 * periods + 1):])
+    second = np.diff(single / single.mean(), 2)
+    return float(np.sqrt(np.mean(second ** 2) / 6) * np.sqrt(2 / periods))
+
+
+def settle(edges, limit, floor=None):
     """The final frequency extrapolated from three windows, checked against `limit`.
 
     With d1 = f2 - f1 and d2 = f3 - f2, the differences must shrink with a
@@ -120,27 +135,36 @@ def settle(edges, limit, floor=RESOLUTION):
     `limit` (a share of the frequency, 6e-5 for 0.006%). Each window holds
     at least four periods.
 
-    A settled run leaves d1 and d2 at the simulator's resolution, where
-    their ratio is noise. When both are at most `floor` times f3 (or the
-    limit, if that is lower), the run counts as settled with final = f3 and
-    correction |d2|/f3. The floor of 3e-5 is nearly four standard
-    deviations of d on the whole loop at typical, where the drive edges
-    jitter by about 40 ps from one period to the next (1.75e-5 of the
-    frequency a period, 8e-6 for the difference of two four-period
-    windows; one settled run gave 2.5e-5). Four periods are 8 us at typical
-    and 13 us at the fast corner, longer than the loop's time constant there
-    (4.4 and 8 to 10 us), so r is below 0.37 and a geometric tail hidden
-    under the floor holds at most 0.6 of it.
+    A settled run leaves d1 and d2 at the noise of its own periods, where
+    their ratio is random. When both are at most the floor times f3, the run
+    counts as settled with final = f3 and correction |d2|/f3. The floor is
+    four standard deviations of a step (step_noise), and at least a tenth of
+    the limit. A run whose floor exceeds the limit is too noisy to judge and
+    fails. On the whole loop the periods scatter by under 1e-6 at the fast
+    corner and at 1.08 V at typical, but by 0.9e-5 to 2.8e-5 at typical from
+    15 to 42.5 C and at 1.2 and 1.32 V. With six-period windows a settled
+    run with a scatter of 1.5e-5 then passes the trim limit in about 99 runs
+    in 100 (seeded trials of independent periods), one of 2e-5 in 90, and
+    one of 2.8e-5 fails the supply limit as too noisy. Six periods are
+    12 us at typical and 20 us at the fast corner, longer than the loop's
+    time constant there (4.4 and 8 to 10 us), so r is below 0.37 and a
+    geometric tail hidden under the floor holds at most 0.6 of it.
     """
     if not 0 < limit < 1:
         raise MeasurementError(f"the settling limit {limit!r} must be a share of the frequency")
-    floor = min(floor, limit)
     frequencies, periods, bounds = window_frequencies(edges, MIN_PERIODS)
+    noise = step_noise(edges, periods)
+    if floor is None:
+        floor = max(FLOOR_SHARE_OF_LIMIT * limit, NOISE_SIGMAS * noise)
+    if floor > limit:
+        raise MeasurementError(
+            f"too noisy to judge: window steps scatter by {100 * noise:.5f}% of the frequency, "
+            f"and {NOISE_SIGMAS:g} times that exceeds the limit of {100 * limit:.5f}%")
     (f1, f2, f3) = frequencies
     d1, d2 = f2 - f1, f3 - f2
 
     if abs(d1) <= floor * f3 and abs(d2) <= floor * f3:
-        return Settled(frequencies, f3, abs(d2) / f3, math.nan, periods, bounds)
+        return Settled(frequencies, f3, abs(d2) / f3, math.nan, periods, bounds, noise)
 
     ratio = d2 / d1 if d1 != 0 else math.inf
     if not 0 < ratio < MAX_RATIO:
@@ -152,4 +176,4 @@ def settle(edges, limit, floor=RESOLUTION):
         raise MeasurementError(
             f"not settled: the extrapolation moves the frequency by {100 * correction:.5f}%, "
             f"more than {100 * limit:.5f}% (windows {f1:.6g}, {f2:.6g}, {f3:.6g} Hz)")
-    return Settled(frequencies, final, correction, ratio, periods, bounds)
+    return Settled(frequencies, final, correction, ratio, periods, bounds, noise)
