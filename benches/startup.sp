@@ -25,6 +25,7 @@ XCHOP chop clk vdd 0 sg13g2_inv_1
 XRCHOP chop vcm 0 rsil w=0.5u l=4664u b=0
 
 .csparam supply={vdd}
+.options klu
 
 .control
 save v(x1.ns) v(vcm) i(vbias) i(vunit)

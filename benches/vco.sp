@@ -24,7 +24,7 @@ xcw out 0 cparasitic c=20f
 
 * With the default chgtol the flops stall the step on en now and then
 * ('timestep too small'), so we tighten it.
-.option chgtol=1e-16
+.option chgtol=1e-16 klu
 .csparam supply={vdd}
 
 .control
