@@ -30,10 +30,11 @@ STATE = (("vint0", "end_vint"), ("ha0", "end_ha"), ("hb0", "end_hb"), ("sum0", "
          ("n50", "end_n5"))
 SHIFTED = ("vint0", "ha0", "hb0")
 
-# A start copied from a run near lock needs one short estimate stage, and a
-# second where the extrapolation was poor.
+# A start copied from a run near lock needs one short estimate stage, and
+# up to two more where the extrapolation was poor (at 42.5 C, extrapolated
+# from 15 C alone, the second stage still left 0.3%).
 STAGE_PERIODS = 5
-STAGES = 2
+STAGES = 3
 
 
 def label(temperature):

@@ -36,14 +36,14 @@ def test_start_is_the_copy_moved_onto_the_estimate():
     info = {key: 0.1 * number for number, (_, key) in enumerate(trim_bench.STATE, start=1)}
     info.update(end_vctrl=0.5, period=2e-6)
     body = "\n".join(f".param {parameter} = 0" for parameter, _ in trim_bench.STATE)
-    body += "\n.param tcoarse = 20u\n.param stages = 3\n"
+    body += "\n.param tcoarse = 20u\n.param stages = 1\n"
     deck = trim_bench.start_from(body, info, 0.52)
     assert ".param vint0 = 0.12" in deck
     assert ".param ha0 = 0.22" in deck
     assert ".param sum0 = 0.4" in deck
     assert ".param n50 = 1.6" in deck
     assert ".param tcoarse = 1e-05" in deck
-    assert ".param stages = 2" in deck
+    assert ".param stages = 3" in deck
 
 
 def test_missing_environment_fails(monkeypatch, capsys):
