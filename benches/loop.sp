@@ -14,7 +14,7 @@ Wien-bridge FLL, whole circuit settled near its own lock
 
 * settling limit and window length for the figures
 .param accuracy = 6e-5
-.param periods = 6
+.param periods = 4
 
 * generic preset: the bridge capacitors at their mean charge, and a ring
 * state with one stage in transition

@@ -44,7 +44,10 @@ xh vdd vio en_src tm_src vt_src fout harness
 .csparam stage_periods={stage_periods}
 .csparam accuracy={accuracy}
 .csparam periods={periods}
-.options klu
+* At the project's reltol of 2e-4 the loop's period scatters by up to 2.8e-5
+* from one period to the next at typical, which hides settling to 3e-5.
+* At 1e-4 it scatters by 7e-6, for about a third more CPU per microsecond.
+.options klu reltol=1e-4
 .tran 5n {tcoarse}
 
 .control

@@ -19,7 +19,8 @@ xh vdd vio en_src tm_src vt_src fout harness
 .csparam supply={vdd}
 .csparam trelease={trelease}
 .csparam tstop={tstop}
-.options klu
+* reltol as in the near-lock decks, so the final windows resolve settling
+.options klu reltol=1e-4
 .tran 5n {tstop}
 
 .control

@@ -140,13 +140,14 @@ def settle(edges, limit, floor=None):
     counts as settled with final = f3 and correction |d2|/f3. The floor is
     four standard deviations of a step (step_noise), and at least a tenth of
     the limit. A run whose floor exceeds the limit is too noisy to judge and
-    fails. On the whole loop the periods scatter by under 1e-6 at the fast
-    corner and at 1.08 V at typical, but by 0.9e-5 to 2.8e-5 at typical from
-    15 to 42.5 C and at 1.2 and 1.32 V. With six-period windows a settled
-    run with a scatter of 1.5e-5 then passes the trim limit in about 99 runs
-    in 100 (seeded trials of independent periods), one of 2e-5 in 90, and
-    one of 2.8e-5 fails the supply limit as too noisy. Six periods are
-    12 us at typical and 20 us at the fast corner, longer than the loop's
+    fails. At the project's reltol of 2e-4 the loop's periods scatter by
+    under 1e-6 at the fast corner and at 1.08 V at typical, but by 0.9e-5 to
+    2.8e-5 at typical from 15 to 42.5 C and at 1.2 and 1.32 V, so the
+    near-lock decks run at reltol 1e-4, where the worst of these is 7e-6.
+    In seeded trials of independent periods with that scatter, a settled
+    run passes the trim limit with four-period windows 990 times in 1000,
+    and the supply limit with six-period windows 992 times. Four periods
+    are 8 us at typical and 13 us at the fast corner, longer than the loop's
     time constant there (4.4 and 8 to 10 us), so r is below 0.37 and a
     geometric tail hidden under the floor holds at most 0.6 of it.
     """
