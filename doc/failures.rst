@@ -180,17 +180,22 @@ up to three stages and stop once the estimate's own correction is small.
 
 Frequency jitter at the typical corner
 --------------------------------------
-Settled at typical, the loop's period wanders from one period to the next
-by 1.75e-5 of the frequency (about 40 ps of a 2 us period), and the high
-time of the drive varies by 80 ps peak to peak. The difference of two
-two-period windows then has a standard deviation of 1.8e-5 and of two
-four-period windows 8e-6, against a settling limit of 6e-5 (trim) and 3e-5
-(supply). The same happens at 1.32 V, but not at 1.08 V at typical or at the
-fast corner, where successive periods agree within 1e-6. The settling code
-therefore takes windows of at least four periods and counts steps below 3e-5
-as noise. The cause is not found yet. A period that moves with the
-simulator's steps rather than with the circuit is a fault to find, and the
-divider's flops are the first suspect.
+Settled at typical, the loop's period wandered from one period to the next
+by 1.75e-5 of the frequency (about 40 ps of a 2 us period), 0.9e-5 at 15 C,
+1.9e-5 at 42.5 C and 2.8e-5 at 1.32 V, with successive periods nearly
+independent. At 1.08 V at typical and at the fast corner successive periods
+agree within 1e-6. The difference of two four-period windows then scatters
+by 8e-6 to 2e-5, against settling limits of 6e-5 (trim) and 3e-5 (supply),
+and a first settling floor of a tenth of the limit failed settled runs at
+random (window steps of 1e-5 and 3.4e-5 with a negative ratio).
+
+The scatter follows the simulator, not the circuit: with reltol 1e-4 in
+place of 2e-4, the same run at 1.32 V scatters by 7e-6, most periods within
+2e-6 and one 3e-5 off, for 1.4 times the CPU per microsecond. The near-lock
+and release decks therefore set reltol 1e-4, and the settling floor is four
+standard deviations of a window step, taken from the run's own periods. A
+period that moves with the simulator's steps is still a fault to find, and
+the divider's flops are the first suspect.
 
 Lock bench preset taken at the release instant
 ----------------------------------------------

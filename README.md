@@ -61,9 +61,15 @@ Other figures of the same runs, not rows of the specification:
 
 At the fast corner the chop edge comes 7 ns early. The 30 mV of ripple left at the VCO input would make the four VCO periods of a bridge period unequal by about that much, but this was not checked. The slow corner's bridge resistor is 42.9 kOhm (bcs sheet resistance, -40 C) rather than the 64 kOhm the 0.03 % shares were sized on, so the chopper and the driver pull-up miss that share there. They feed the supply sensitivity, which is the open problem of this cut; the design failures and what was tried are in doc/failures.rst.
 
+## Settled figures
+
+Every figure of the loop, supply, lock and trim benches is a settled one. `wienfll/settle.py` cuts the end of a run into three equal windows of whole bridge periods (four, six for supply), from the rising edges of the drive. The steps between their frequencies must shrink with a ratio between 0 and 0.9, the final frequency is extrapolated geometrically, and the run fails when that moves the last window by more than 0.006% (loop, lock, trim) or 0.003% (supply). Steps within four standard deviations of the run's own period scatter, and never below a tenth of the limit, count as settled, and a run too noisy for its limit fails. Each bench prints its correction as `f_corr_pct`. These decks run at reltol 1e-4, since at 2e-4 the period scatters by up to 2.8e-5 at typical.
+
+The near-lock benches find their own lock. A coarse run of 20 us from a generic 0.55 V start gives three one-period means of the control voltage, whose Aitken limit is the estimate. The deck then restarts (`alterparam`, `reset`) from a copy of every slow node taken just after a rising drive edge: bridge capacitors, summing node, vcm, integrator and its Miller node, hold capacitors and ring, with the divider's flops preset to the same quarter and the integrator and hold moved onto the estimate. A restart from only the integrator and hold kicks the loop by 7 to 10% of frequency (doc/failures.rst). Short stages of five periods repeat this while the estimate still moves by more than ten times the accuracy, then the settled run lasts tau ln(e0/limit) and the three windows. `benches/near_lock.spice` holds the circuit and this control code for both decks, and `benches/settled.py` prints their figures. The trim bench starts each temperature from a copy of the nearest run, moved onto the control voltage extrapolated from the runs already made.
+
 ## Simulation time
 
-A microsecond of the whole loop costs 9 to 16 s of CPU with the options that run it to the end (gear, reltol 2e-4, chgtol 1e-16), so a near-lock loop run of 56 us takes 6 to 17 minutes, and the supply bench, two such runs, 13 to 22 minutes, and more than the 30-minute run limit at the slow corner. The lock bench (about 250 us in three runs) and the trim bench (seven runs for each of nine samples) cannot finish in CI. They run with a 3-minute limit and stay on the pending list. `python3 tools/cpu_table.py` prints the time of every run of the last signoff run, for the table below.
+A microsecond of the whole loop costs 5 to 16 s of CPU with the options that run it to the end (gear, reltol 2e-4, chgtol 1e-16, and `klu` in every transient deck). Measured alone at typical on this cut, the loop bench simulates 58 us (a 20 us coarse run, 9 us of settling and 14 periods) in 7 minutes, and the supply bench 130 us in 15 minutes, since its second supply needs three five-period stages to find its lock 54 mV away. The lock bench runs 157 us from en for each of its nine points, 18 minutes at typical, and at typical and 27 C a second such run for the test-mode exit. The trim bench runs its seven temperatures one after another, each from a copy of the nearest run. `python3 tools/cpu_table.py` prints the time of every run of the last signoff run, for the table below, which is from before these benches settled their figures.
 
 Times of the CI run on a clean clone (34 minutes in all on 8 cores), from `python3 tools/cpu_table.py`, the wall time of each single-thread run:
 
