@@ -49,8 +49,9 @@ def main(bench):
             raise MeasurementError("SIGNOFF_TEMP is not set")
         low = loop_figures(folder / "loop_run1.txt", folder / "loop_run1.info", SUPPLY_LIMIT)
         high = loop_figures(folder / "loop_run2.txt", folder / "loop_run2.info", SUPPLY_LIMIT)
-        show({name: low[name] for name in ("f_drive_khz", "f_corr_pct", "est_err_mv", "vctrl_mean")}, "_low")
-        show({name: high[name] for name in ("f_drive_khz", "f_corr_pct", "est_err_mv", "vctrl_mean")}, "_high")
+        shown = ("f_drive_khz", "f_corr_pct", "est_err_mv", "est_err_pct", "vctrl_mean", "power_uw")
+        show({name: low[name] for name in shown if name in low}, "_low")
+        show({name: high[name] for name in shown if name in high}, "_high")
         print(f"sim_us = {1e6 * read_info(folder / 'loop_run2.info', ['simulated'])['simulated']:.1f}")
         print(f"sens_c_per_v = {sensitivity(low['f_drive_khz'], high['f_drive_khz'], float(os.environ['SIGNOFF_TEMP'])):.6g}")
     else:
