@@ -160,9 +160,10 @@ def test_floor_never_exceeds_the_limit():
         settle(steps((0.0, 2e-5, 3.6e-5)), 1e-5)
 
 
-def test_one_step_over_the_floor_is_extrapolated():
-    # steps of 5e-5 then 1e-5: ratio 0.2, the last window is 2.5e-6 short
-    result = settle(steps((0.0, 5e-5, 6e-5)), TRIM)
+def test_steps_over_the_floor_are_extrapolated():
+    # steps of 5e-5 then 1e-5 over a floor of 5e-6: ratio 0.2, the last
+    # window is 2.5e-6 short
+    result = settle(steps((0.0, 5e-5, 6e-5)), TRIM, floor=5e-6)
     assert result.ratio == pytest.approx(0.2, rel=1e-3)
     assert result.correction == pytest.approx(2.5e-6, rel=1e-2)
     assert result.final == pytest.approx(500e3 * (1 + 6.25e-5), rel=1e-9)
@@ -244,3 +245,12 @@ def test_empty_file_fails(tmp_path):
     (tmp_path / "empty.txt").write_text("")
     with pytest.raises(MeasurementError):
         read_columns(tmp_path / "empty.txt", [DRIVE])
+
+
+def test_step_into_the_noise_counts_as_settled():
+    # a first step of 1.3e-5 over a floor of 6e-6, then one of -2e-6 within
+    # it: the tail has settled, though the ratio is negative
+    result = settle(steps((0.0, 1.3e-5, 1.1e-5)), TRIM, floor=6e-6)
+    assert result.ratio == pytest.approx(-2 / 13, rel=1e-2)
+    assert result.correction == pytest.approx(2e-6, rel=1e-2)
+    assert result.final == pytest.approx(500e3 * (1 + 1.1e-5), rel=1e-9)

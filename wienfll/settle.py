@@ -137,7 +137,10 @@ def settle(edges, limit, floor=None):
 
     A settled run leaves d1 and d2 at the noise of its own periods, where
     their ratio is random. When both are at most the floor times f3, the run
-    counts as settled with final = f3 and correction |d2|/f3. The floor is
+    counts as settled with final = f3 and correction |d2|/f3, and so does a
+    run whose first step is over the floor and whose second is within it:
+    the steps have shrunk into the noise, whatever the sign of their ratio
+    (which is then printed). The floor is
     four standard deviations of a step (step_noise), and at least a tenth of
     the limit. A run whose floor exceeds the limit is too noisy to judge and
     fails. At the project's reltol of 2e-4 the loop's periods scatter by
@@ -164,8 +167,9 @@ def settle(edges, limit, floor=None):
     (f1, f2, f3) = frequencies
     d1, d2 = f2 - f1, f3 - f2
 
-    if abs(d1) <= floor * f3 and abs(d2) <= floor * f3:
-        return Settled(frequencies, f3, abs(d2) / f3, math.nan, periods, bounds, noise)
+    if abs(d2) <= floor * f3:
+        ratio = d2 / d1 if abs(d1) > floor * f3 else math.nan
+        return Settled(frequencies, f3, abs(d2) / f3, ratio, periods, bounds, noise)
 
     ratio = d2 / d1 if d1 != 0 else math.inf
     if not 0 < ratio < MAX_RATIO:
