@@ -104,10 +104,11 @@ its margin goes, low where only a later part is affected.
        never comes, or the integrator sits at a rail, the frequency at
        150 us equals that at 250 us and the error reads 0%.
      - high
-     - The final frequency comes from a separate run started near lock at
-       the same corner and temperature. The bench fails if either run
-       gives no frequency.
-     - lock bench
+     - The final frequency comes from the enable run's own last windows,
+       settled by the same code as the near-lock benches. The bench fails
+       when the integrator is never released, and when vctrl 150 us after
+       release lies within 20 mV of the preset or of a rail.
+     - lock bench; a run with en held low, in doc/failures.rst
    * - R11
      - The supply budget was spent without the delay skew between the
        drive and chop paths, which depends on VDD. 150 ps against 100 ps
@@ -124,11 +125,11 @@ its margin goes, low where only a later part is affected.
        passes a loop that never released or sits at a rail: at the fast
        corner a loop held at its 0.55 V preset reads as settled and 0%.
      - high
-     - The lock bench fails when vctrl at 150 us is within 20 mV of the en
-       preset or of a rail, and its reference run starts at least 1% off
-       its own estimate, on the far side from the preset.
-     - lock bench; a copy with the release held off, run once and recorded
-       in doc/failures.rst
+     - No reference run is taken from the enable run. The final frequency
+       is the enable run's own settled one, and the moved check of R10
+       rejects a loop held at its preset or at a rail.
+     - lock bench at every corner and temperature; a run with the release
+       held off, recorded in doc/failures.rst
    * - R13
      - A termination ratio of 100 alone does not hold the supply row: the
        lock moves by -R_t/(2R), and a tenth of a 0.6% shift over the supply
@@ -145,11 +146,12 @@ its margin goes, low where only a later part is affected.
        and fails settled ones: on an exponential tail the last difference
        D leaves the figure 2.5 to 7 D from its final value.
      - high
-     - Three equal windows of whole bridge periods, shrinking differences,
-       a geometric extrapolation, and a limit on its correction of 0.006%
-       (trim) and 0.003% (supply).
-     - the settling code's tests; every near-lock bench prints its
-       correction
+     - Three equal windows of at least four whole periods, steps that
+       shrink with a ratio between 0 and 0.9, a geometric extrapolation,
+       and a limit on its correction of 0.006% (trim, loop, lock) or
+       0.003% (supply). Runs start from their own lock estimate and last
+       tau ln(e0/limit) before the windows.
+     - tests/test_settle.py; every near-lock bench prints its correction
    * - R15
      - A flipped voltage follower at vcm sources only its bias current, but
        the reference node must source one bridge half's peak current, up
@@ -169,4 +171,3 @@ its margin goes, low where only a later part is affected.
        the mean over the corners, from 5 to 16 s), and CI prints its CPU
        table with the total.
      - CPU table in the README, from the CI run
-
