@@ -27,3 +27,16 @@ def test_times_of_deck_and_command_runs(tmp_path):
 
 def test_no_runs_fails(tmp_path, capsys):
     assert cpu_table.main(str(tmp_path)) == 1
+
+
+def test_post_scripts_are_not_runs_and_the_total_adds_up(tmp_path, capsys):
+    make_run(tmp_path, "loop", "typ", "run", 600.0)
+    post = tmp_path / "loop" / "typ" / "post.log.cmd"
+    post.write_text("python3 benches/settled.py loop\n")
+    make_run(tmp_path, "supply", "fast", "run", 300.0)
+    times = cpu_table.run_times(tmp_path)
+    assert set(times) == {("loop", "typ"), ("supply", "fast")}
+    assert cpu_table.total_minutes(times) == 15.0
+    assert cpu_table.main(str(tmp_path)) == 0
+    assert "| total | 2 runs | 15.0 CPU minutes | |" in capsys.readouterr().out
+

@@ -16,7 +16,8 @@ from pathlib import Path
 
 def run_times(spec_folder):
     times = {}
-    for command in sorted(Path(spec_folder).glob("*/*/*.log.cmd")):
+    commands = list(Path(spec_folder).glob("*/*/run.log.cmd")) + list(Path(spec_folder).glob("*/*/command.log.cmd"))
+    for command in sorted(commands):
         log = command.with_suffix("")
         if not log.is_file():
             continue
@@ -36,7 +37,12 @@ def main(folder="build/signoff/wien_fll/spec"):
     print("|---|---|---|---|")
     for (bench, run), (seconds, finished) in sorted(times.items()):
         print(f"| {bench} | {run} | {seconds:.0f} | {'finished' if finished else 'stopped or failed'} |")
+    print(f"| total | {len(times)} runs | {total_minutes(times):.1f} CPU minutes | |")
     return 0
+
+
+def total_minutes(times):
+    return sum(seconds for seconds, _ in times.values()) / 60.0
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@
 
 This is the on-die temperature sensor of a microcontroller: a Wien-bridge frequency-locked loop at transistor level, on IHP SG13G2 with the 1.2 V sg13_lv devices. A ring VCO runs at four times the bridge frequency, a divide-by-4 of standard cells drives the bridge with a square wave and makes a chop clock 90 degrees behind it, and an NMOS chopper demodulates the bridge current into an integrator. The loop settles where the bridge phase is zero, so the locked frequency follows 1/(RC) of the rsil bridge resistors and with it the die temperature.
 
+Both integrator inputs are virtual grounds for the bridge. The summing node is held by the OTA (C_int = 50 pF, 11 to 14 MHz in the integrator loop, so about 1/(2 pi GBW C_int) = 300 to 500 Ohm), and the reference node by a two-stage vcm follower. Both take their currents from a cascoded constant-gm bias, so these impedances move by less than 1% over the supply range.
+
 ```
            drive_p/drive_n (f_b)                     chop/chop_b (f_b, +90 deg)
    +-------------------------------+         +------------------------------+
@@ -20,7 +22,8 @@ This is the on-die temperature sensor of a microcontroller: a Wien-bridge freque
    |   +---------+        clk (4 f_b)                   +-----------+       |
    +---| divider |<-------------------------------------|    vco    |       |
        +---------+ ---> fout (f_b)                      +-----------+       |
-            bias: vbp and vcm to the integrator; en to every block ---------+
+      bias: vbp, vbpc to the integrator and the vcm buffer; vcm buffer:
+      vcm to the integrator's reference input and the chopper; en to all --+
 ```
 
 ## Results
