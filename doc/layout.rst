@@ -22,8 +22,8 @@ with ``-rd width=... -rd height=...`` for the cells that are not wide and flat.
 Chopper
 -------
 
-The four switches of circuits/chopper.spice (XS1 to XS4, 128u/0.13u each as
-32 fingers of 4 um) sit in two columns and two rows. The left column holds
+The four switches of circuits/chopper.spice (XS1 to XS4, 192u/0.13u each as
+48 fingers of 4 um) sit in two columns and two rows. The left column holds
 the two switches into ``sum`` (XS1 above, XS4 below) and the right column the
 two into ``ref`` (XS2 above, XS3 below). The right column is the mirror image
 of the left one about the vertical axis, with ``sum`` exchanged for ``ref``
@@ -62,7 +62,7 @@ chop        gate strap along the top row
 chop_b      gate strap along the bottom row
 =========== ===============================================
 
-The block is 45.7 by 16.3 um (743 um2) over the tap ring.
+The block covers 1008 um2 over the tap ring.
 
 Results
 -------
@@ -78,13 +78,14 @@ Check                                   Result
 ======================================= ==========================================
 DRC, kit deck                           no violation
 LVS                                     4 devices and 7 ports match
-wiring capacitance (chopper.wiring_fF)  124.2 fF
+wiring capacitance (chopper.wiring_fF)  182.2 fF
 layout fault chopper_last_stripe        caught by lvs
 ======================================= ==========================================
 
-The extraction gives ``sum`` and ``ref`` the same capacitance, 45.0 fF each.
-``sum`` has 20.2 fF to ``bridge_p`` and 19.9 fF to ``bridge_n`` (``ref`` the
-reverse), 1.6 fF to each gate strap and 1.7 fF to ``vss``. Almost all of it is
+With the earlier 128 um switches the extraction gave ``sum`` and ``ref`` the
+same capacitance, 45.0 fF each: ``sum`` had 20.2 fF to ``bridge_p`` and
+19.9 fF to ``bridge_n`` (``ref`` the reverse), 1.6 fF to each gate strap and
+1.7 fF to ``vss``. The split per net was not read again for 192 um. Almost all of it is
 the Metal2 source strap crossing the Metal1 drain stripes and the drain strap
 crossing the source stripes, so it sits across the switches. The gate straps
 carry 10.2 fF each to ``vss``.
@@ -96,15 +97,16 @@ resistor of the same geometry at the same corner:
 ======== ============== ============== =============== ========
 Corner   Bridge R       Worst switch   Share           State
 ======== ============== ============== =============== ========
-typ      62.8 kOhm      9.32 Ohm       0.0148 %        met
-slow     42.9 kOhm      19.16 Ohm      0.0447 %        missed
-fast     93.5 kOhm      7.72 Ohm       0.0083 %        met
+typ      62.8 kOhm      6.2 Ohm        0.0099 %        met
+slow     42.9 kOhm      12.8 Ohm       0.0298 %        met
+fast     93.5 kOhm      5.2 Ohm        0.0055 %        met
 ======== ============== ============== =============== ========
 
-The four switches agree to nine digits at each corner. The miss at the slow
-corner is the schematic's own: the 128 um switch was sized for 19 Ohm against
-64 kOhm, and the slow corner's rsil is 42.9 kOhm. The layout adds no
-resistance here, because the extraction holds capacitance only.
+The 128 um switches of the first drawing missed the row at the slow corner
+(0.0447 %), because they were sized against 64 kOhm while the slow corner's
+rsil is 42.9 kOhm. At 192 um the row holds with little margin at slow. The
+layout adds no resistance here, because the extraction holds capacitance
+only.
 
 Rows and channels
 -----------------
@@ -299,5 +301,5 @@ The loop benches still simulate the schematic. In signoff/wien_fll.toml
 ``layout = "build/layout/chopper.gds"`` would make every bench simulate
 Magic's extraction in its place, and ``make test`` already builds the layout
 before signoff runs. Note that the extraction lists every finger as its own
-device (128 transistors in place of 4), which will slow the whole-loop
+device (192 transistors in place of 4), which will slow the whole-loop
 transient.

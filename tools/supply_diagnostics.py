@@ -16,6 +16,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from wienfll.errors import MeasurementError  # noqa: E402
+from wienfll.figures import parse_figures  # noqa: E402
 
 CHOP_CHAIN = r"^(X(?:C1|C2)[ABC]|XLCP|XLCN) (.*) vdd vss (sg13g2_\w+.*)$"
 DRIVE_CHAIN = r"^(X(?:D1|D2)[ABC]|XOUT|XLDN) (.*) vdd vss (sg13g2_\w+.*)$"
@@ -54,7 +58,7 @@ VARIANTS = {
     "ideal_ota": ("the integrator's OTA as an ideal gain of 1e5", ideal_ota),
 }
 
-FIGURES = re.compile(r"f_low_khz=([-\d.e+]+), f_high_khz=([-\d.e+]+).*sens_c_per_v=([-\d.e+]+)")
+FIGURES = ("f_drive_khz_low", "f_drive_khz_high", "sens_c_per_v")
 
 
 def project_copy(name, folder):
@@ -80,10 +84,12 @@ def run(name, corner, folder):
     project_copy(name, copy)
     result = subprocess.run(["signoff", "sim", "signoff/wien_fll.toml", "supply", "--corner", corner],
                             cwd=copy, capture_output=True, text=True)
-    match = FIGURES.search(result.stdout)
-    if not match:
-        return name, None, result.stdout[-400:] + result.stderr[-400:]
-    return name, tuple(float(value) for value in match.groups()), ""
+    post = copy / "build" / "signoff" / "wien_fll.sim.supply" / "spec" / "supply" / corner / "post.log"
+    try:
+        figures = parse_figures(post.read_text(), FIGURES)
+    except (OSError, MeasurementError) as error:
+        return name, None, f"{error}: " + result.stdout[-400:] + result.stderr[-400:]
+    return name, tuple(figures[figure] for figure in FIGURES), ""
 
 
 def main():
