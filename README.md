@@ -28,41 +28,24 @@ Both integrator inputs are virtual grounds for the bridge. The summing node is h
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, from the CI run (`bash .ci/run`, which calls `signoff run signoff/wien_fll.toml`) on a clean clone on 2026-12-20. The ron figures come from `signoff sim signoff/wien_fll.toml ron --corner ...` at each corner, which CI does not run because no row uses them. Only the chopper is drawn so far (doc/layout.rst), the loop still simulates the schematic, and no figure comes from the model, which does not exist yet.
+Every figure below is from the schematic with estimated wire loads; nothing in the loop is extracted yet, and no figure comes from the model, which does not exist yet. The row figures are from the CI run on a clean clone (`bash .ci/run`, which calls `signoff run` on every configuration in signoff/), recorded in the table of that run below. Figures marked "outside CI" come from `signoff sim signoff/wien_fll.toml BENCH --corner CORNER` on the same circuit.
 
-| Row | Limit | typ | slow | fast | State |
-|---|---|---|---|---|---|
-| f_lock_typ, locked bridge-drive frequency | 450 to 550 kHz at typ | 487.3 kHz | | | met |
-| f_lock, the same at every corner | 250 to 1000 kHz | 487.3 kHz | 752.7 kHz | 304.2 kHz | met |
-| power, supply power of the locked loop | at most 80 uW at typ | 41.6 uW | (33.9 uW) | (70.6 uW) | met |
-| ota_gain, OTA DC gain with the VCO load, at 0.6 V out | at least 60 dB | 74.0 dB | 74.7 dB | 70.7 dB | met |
-| ota_pm, phase margin of the integrator loop | at least 55 deg | 68.0 deg | 70.5 deg | 65.2 deg | met |
-| bias_startup, reference current 20 us after the ramp | 95 to 105 % | 100.02 % | 100.09 % | 100.01 % | met |
-| supply_sensitivity | at most 0.5 C/V | 5.7 C/V | not measured | 14.0 C/V | unmet, pending; at slow the two runs pass the 30-minute run limit |
-| lock_time, error 150 us after enable | at most 1 % | not measured | not measured | not measured | pending: the bench needs about 35 CPU-minutes a run and stops at its 3-minute limit |
-| residual_error, after a three-point trim | at most 0.5 C | not measured | not measured | not measured | pending: the bench needs about 60 CPU-minutes a sample and stops at its 3-minute limit |
-| resolution, model_agreement | 5 mK, 0.5 % | | | | not built: the model comes later |
-| logic and flow rows | | | | | not built: the test logic comes later |
+RESULTS_TABLE
 
-Other figures of the same runs, not rows of the specification:
+Other figures, not rows of the specification:
 
-| Figure | typ | slow | fast | Bench |
+| Figure | typ | slow | fast | Run |
 |---|---|---|---|---|
-| ripple at the VCO input, peak to peak | 22.7 mV | 27.1 mV | 30.4 mV | loop |
-| ripple at the integrator output, peak to peak | 153 mV | 175 mV | 136 mV | loop |
-| locked control voltage | 0.540 V | 0.718 V | 0.417 V | loop |
-| drive-to-chop skew against a quarter bridge period | 60 ps | 152 ps | -7.0 ns | loop |
-| drift of the control voltage over the window | -0.02 mV | 0.14 mV | -2.6 mV | loop |
-| OTA gain at 0.35 V and 0.85 V out | 72.2, 73.0 dB | 73.7, 71.6 dB | 59.0, 70.8 dB | ota_ac |
-| OTA unity-gain frequency in the integrator loop | 1.16 MHz | 1.19 MHz | 1.06 MHz | ota_ac |
-| OTA power | 21.6 uW | 16.0 uW | 30.1 uW | ota_ac |
-| locked frequency at 1.08 V and at 1.32 V | 486.04, 488.10 kHz | | 306.64, 304.16 kHz | supply |
-| vcm | 0.310 V | 0.313 V | 0.325 V | startup |
-| bias power (with the vcm buffer) | 10.3 uW | 8.7 uW | 13.0 uW | startup |
-| chopper switch, share of a bridge resistor | 0.015 % | 0.045 % | 0.008 % | ron |
-| driver pull-down and pull-up, share of a bridge resistor | 0.019, 0.034 % | 0.035, 0.063 % | 0.016, 0.019 % | ron |
+| impedance at the summing node at f_b, 1.08 / 1.32 V | 383.9 / 382.7 Ohm | 338.0 / 336.8 Ohm | 520.6 / 516.6 Ohm | zterm, outside CI |
+| impedance at the reference node at f_b, 1.08 / 1.32 V | 348.5 / 346.9 Ohm | 377.4 / 374.9 Ohm | 505.6 / 502.4 Ohm | zterm, outside CI |
+| limit, 1/100 of the bridge's 6R/5 | 754 Ohm | 514 Ohm | 1123 Ohm | zterm |
+| change over the supply range, sum / ref (limit 1.3 %, 0.8 % at slow) | -0.32 / -0.47 % | -0.35 / -0.66 % | -0.77 / -0.63 % | zterm, outside CI |
+| OTA lock voltage at -40 C, the corner, 125 C | 0.660, 0.513, 0.422 V | 0.760, 0.760, 0.456 V | 0.637, 0.420, 0.420 V | ota_ac, outside CI |
+| OTA gain at the lock voltage at -40 and 125 C | 77.8, 65.8 dB | 78.1, 70.0 dB | 77.7, 60.5 dB | ota_ac, outside CI |
+| unity-gain frequency of the integrator loop | 11.6 MHz | 14.1 MHz | 10.7 MHz | ota_ac, outside CI |
+| chopper switch, share of a bridge resistor (extracted) | 0.0099 % | 0.0298 % | 0.0055 % | signoff run signoff/chopper.toml |
 
-At the fast corner the chop edge comes 7 ns early. The 30 mV of ripple left at the VCO input would make the four VCO periods of a bridge period unequal by about that much, but this was not checked. The slow corner's bridge resistor is 42.9 kOhm (bcs sheet resistance, -40 C) rather than the 64 kOhm the 0.03 % shares were sized on, so the chopper and the driver pull-up miss that share there. They feed the supply sensitivity, which is the open problem of this cut; the design failures and what was tried are in doc/failures.rst.
+The lock estimate of benches/lock_estimate.sp (the bridge's phase zero times 1.067, and the VCO's tuning) gave 0.553 V at typ against 0.5536 V in the locked loop. The OTA's gain at the fast corner's hot end (60.5 dB at 0.42 V) is the thinnest margin of the rows; the 80 dB design target is not met there.
 
 ## Settled figures
 
