@@ -77,7 +77,7 @@ op
 let power_uw = -i(vota)*vdd*1e6
 let vout_op = v(out)
 echo "out at the operating point" $&vout_op
-if abs(vout_op - vlock) > 0.005
+if abs(vout_op - $lock) > 0.005
   echo "ota_ac: the DC fixture did not put out at vlock"
   let failed = 1
 end
