@@ -355,12 +355,28 @@ resistor with 0.6 pF gives 70 to 75 deg at 8 to 14 MHz.
 
 Supply sensitivity with the new integrator
 ------------------------------------------
-With both inputs terminated, the supply bench at typical gives 506.86 kHz at
-1.08 V and 503.44 kHz at 1.32 V, 9.1 C/V. The termination itself accounts
-for only 0.02 to 0.04 C/V (zterm bench), so another mechanism dominates,
-and it falls with the supply. `python3 tools/supply_diagnostics.py` runs the
-supply bench with one part made ideal at a time to find it; its record is in
-doc/supply_diagnostics.md.
+The supply row is unmet. Attempts so far, each at typical on the schematic:
+
+1. Both integrator inputs terminated (C_int 50 pF, faster OTA, vcm
+   follower, cascoded bias): from 5.7 C/V (486.0 and 488.1 kHz) to 9.1 C/V
+   (506.86 kHz at 1.08 V, 503.44 kHz at 1.32 V, the frequency now falling
+   with the supply). The termination itself is worth only 0.02 to 0.04 C/V
+   (zterm bench), so the shift it caused had been hiding another mechanism
+   of the opposite sign.
+2. The divider's clock buffer and the three-stage ring: about 2.4 C/V
+   (505.19 kHz at 1.08 V, 504.29 kHz at 1.32 V, settled supply bench, whose
+   1.08 V run still drifted by about 1e-5 a window and so failed its own
+   settling check).
+
+`python3 tools/supply_diagnostics.py` runs the supply bench with one part
+made ideal at a time. On the circuit of attempt 1 (doc/supply_diagnostics.md)
+the shift grew from -0.68% to -1.27% with the chopper clock and the bridge
+drive both on an ideal fixed rail, and shrank only to -0.51% with an ideal
+vcm. So the drive amplitude and the chop swing partly cancel a larger shift
+of about -1.3% from elsewhere in the loop (the zoh's and the mux's switches
+on the VCO control, the divider's flops, or the OTA's input error); that run
+has not been repeated on the circuit of attempt 2, and the cause is not
+isolated.
 
 
 sized for 19 Ohm against the nominal 64 kOhm. The row chopper_ron in
