@@ -14,7 +14,7 @@ xh vdd vio en_src tm_src vt_src fout harness
 * rising drive edge: the bridge capacitors, integrator, hold, vcm and ring.
 * The divider's flops are preset to the state that such an edge enters,
 * because their operating point otherwise falls either way and a copy
-* taken in the wrong quarter kicks the integrator by 30 mV.
+* taken in the wrong quarter kicks the integrator by 17 mV.
 * The OTA's Miller node is copied too: taken from the operating point, a
 * millivolt at its input puts it near a rail, and the output slews by
 * 10 to 300 mV at the start. The release timer starts run out.

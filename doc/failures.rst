@@ -514,7 +514,7 @@ random (window steps of 1e-5 and 3.4e-5 with a negative ratio).
 
 The scatter follows the simulator, not the circuit: with reltol 1e-4 in
 place of 2e-4, the same run at 1.32 V scatters by 7e-6, most periods within
-2e-6 and one 3e-5 off, for 1.4 times the CPU per microsecond. The near-lock
+2e-6 and one 3e-5 off, for a third more CPU per microsecond. The near-lock
 and release decks therefore set reltol 1e-4, and the settling floor is four
 standard deviations of a window step, taken from the run's own periods. A
 period that moves with the simulator's steps is still a fault to find, and
