@@ -545,5 +545,6 @@ once on a copy of itself whose release deck holds en low for the whole run
 The copy failed as it should, after 116 s of CPU: ``lock: the integrator
 was never released``, and the row lock_time was reported as not measured.
 With en held low the bias, VCO and divider are off, so there is also no
-drive edge to measure. A loop held in test mode, or held by a timer that
-never runs out, fails the same way, since its integrator reset never ends.
+drive edge to measure. A loop held in test mode, or by a timer that never
+runs out, would fail the same check, since its integrator reset never ends;
+those two cases were not run.
