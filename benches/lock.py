@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wienfll.deck import bench_body, kit_cells, run_ngspice, set_param, signoff_inputs, subckt_names  # noqa: E402
+from wienfll.deck import bench_body, kit_cells, run_and_keep, set_param, signoff_inputs, subckt_names  # noqa: E402
 from wienfll.errors import MeasurementError  # noqa: E402
 from wienfll.near_lock import TRIM_LIMIT, read_info  # noqa: E402
 from wienfll.settle import read_columns, rising_edges, settle  # noqa: E402
@@ -100,13 +100,7 @@ def release_figures(run_file, info_file, limit, measure_after=MEASURE_AFTER, win
 def run_case(folder, name, header, netlist, body):
     provided = subckt_names(netlist)
     text = "\n".join(["* lock bench, " + name, header, netlist, kit_cells(body, provided), body])
-    run_ngspice(folder, name, text, [])
-    for suffix in ("txt", "info"):
-        source = folder / f"release_run.{suffix}"
-        if not source.is_file():
-            raise MeasurementError(f"the {name} run wrote no {source.name}")
-        source.replace(folder / f"{name}.{suffix}")
-    return folder / f"{name}.txt", folder / f"{name}.info"
+    return run_and_keep(folder, name, text, "release_run")
 
 
 def main():

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wienfll.deck import bench_body, kit_cells, run_ngspice, set_param, set_temperature, signoff_inputs, subckt_names  # noqa: E402
+from wienfll.deck import bench_body, kit_cells, run_and_keep, set_param, set_temperature, signoff_inputs, subckt_names  # noqa: E402
 from wienfll.errors import MeasurementError  # noqa: E402
 from wienfll.near_lock import TRIM_LIMIT, loop_figures, read_info  # noqa: E402
 from wienfll.trim import CHECK_TEMPERATURES, residuals  # noqa: E402
@@ -76,13 +76,7 @@ def run_loop(header, netlist, body, temperature, folder):
         kit_cells(body, subckt_names(netlist)),
         body,
     ])
-    run_ngspice(folder, name, deck, [])
-    for suffix in ("txt", "info"):
-        source = folder / f"loop_run1.{suffix}"
-        if not source.is_file():
-            raise MeasurementError(f"the run at {temperature:g} C wrote no {source.name}")
-        source.replace(folder / f"{name}.{suffix}")
-    return folder / f"{name}.txt", folder / f"{name}.info"
+    return run_and_keep(folder, name, deck, "loop_run1")
 
 
 def main():

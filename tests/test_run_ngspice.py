@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from wienfll.deck import run_ngspice
+from wienfll.deck import run_and_keep, run_ngspice
 from wienfll.errors import MeasurementError
 
 CASES = Path("tests/cases/decks")
@@ -27,3 +27,16 @@ def test_figure_not_printed_fails(tmp_path):
 def test_warning_that_drops_an_initial_condition_fails(tmp_path):
     with pytest.raises(MeasurementError, match="non-existent"):
         run_ngspice(tmp_path, "bad_ic", (CASES / "bad_ic.sp").read_text(), ["x"])
+
+
+def test_written_files_are_kept_under_the_run_name(tmp_path):
+    text = (CASES / "writes_run.sp").read_text()
+    txt, info = run_and_keep(tmp_path, "enable", text, "release_run")
+    assert txt == tmp_path / "enable.txt" and info == tmp_path / "enable.info"
+    assert info.read_text().split() == ["period", "1e-6"]
+    assert not (tmp_path / "release_run.txt").exists()
+
+
+def test_a_run_that_writes_nothing_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="wrote no loop_run1.txt"):
+        run_and_keep(tmp_path, "loop_15", (CASES / "divider_op.sp").read_text(), "loop_run1")

@@ -138,6 +138,23 @@ def run_ngspice(folder, name, text, figures):
     return parse_figures(result.stdout, figures)
 
 
+def run_and_keep(folder, name, text, written):
+    """Run a deck that writes `written`.txt and `written`.info, and keep them as `name`.*.
+
+    The near-lock decks write their waveform and state under a fixed name, so
+    each run's files are renamed before the next run writes its own.
+    """
+    folder = Path(folder)
+    run_ngspice(folder, name, text, [])
+    kept = []
+    for suffix in ("txt", "info"):
+        source = folder / f"{written}.{suffix}"
+        if not source.is_file():
+            raise MeasurementError(f"the {name} run wrote no {source.name}")
+        kept.append(source.replace(folder / f"{name}.{suffix}"))
+    return tuple(kept)
+
+
 def kit_cells(text, provided):
     """Kit standard cells that `text` instantiates and `provided` lacks.
 
