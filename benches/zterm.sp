@@ -18,7 +18,9 @@ xvcm vdd 0 en vbp vbpc vref vcm vcm_buffer
 xint vdd 0 vbp vbpc vcm en test_mode vcm sum out integrator
 
 * Bench fixture: 1 GH with a DC source holds out near vout at DC, as the loop
-* does; it is open above 100 Hz.
+* does; it is open above 100 Hz. vout is typical's lock voltage at every
+* corner (slow locks near 0.76 V, fast near 0.42 V), which moves the OTA's
+* second stage a little; the impedances were not run at those voltages.
 lfix out fix 1e9
 vfix fix sum dc {vout - 0.26}
 

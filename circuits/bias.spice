@@ -35,7 +35,7 @@ XMPB vbpc vbpc vdd vdd sg13_lv_pmos w=0.5u l=1.5u ad=0.17p as=0.17p pd=1.68u ps=
 * start-up
 * XMSA only has to charge node s, so it is made very weak (40 nA) because it
 * keeps drawing that current while the core runs. XMSB then holds s near vss.
-* XMSC is wide because vbp carries about 30 pF of mirror gates.
+* XMSC is wide because vbp carries about 10 pF of mirror gates.
 XMSA s en_b vdd vdd sg13_lv_pmos w=0.3u l=300u ad=0.10p as=0.10p pd=1.28u ps=1.28u
 XMSB s vbn vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMSD s en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u

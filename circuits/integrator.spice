@@ -13,8 +13,8 @@ XN vdd vss vbp vcm en test_mode inn out integrator_network
 * The reference input inp is the vcm buffer's output, joined at the top
 * level where the chopper's reference output meets it. The buffer holds it,
 * so C_ref is only 1 pF of local decoupling.
-* C_int is 50 pF. With the OTA's 10 to 13 MHz it sets the summing-node
-* impedance, 1/(2 pi GBW C_int), near 300 Ohm. Bottom plate (MINUS) on the
+* C_int is 50 pF. With the OTA's 11 to 14 MHz it sets the summing-node
+* impedance, about 1/(2 pi GBW C_int), to 340 to 520 Ohm over the corners. Bottom plate (MINUS) on the
 * output, where its substrate capacitance does no harm.
 XCI inn out cap_cmim w=182.6u l=182.6u
 XCR vcm vss cap_cmim w=25.8u l=25.8u
@@ -22,9 +22,10 @@ XWO out vss cparasitic c=20f
 XWI inn vss cparasitic c=10f
 
 * release timer
-* A quarter-unit vbp mirror (0.3 uA) charges 1.5 pF to the inverter
-* threshold. It only runs once vbp is up, so release comes about 4.8 us
-* after en at typical, some 2.5 us after the bias has settled.
+* A quarter-unit vbp mirror (about 0.2 uA) charges 1.5 pF to the inverter
+* threshold. It only runs once vbp is up, and the cascoded bias with its
+* start-up now takes longer, so the lock bench sees the release 24 to 31 us
+* after en at typical.
 XI1 en_b en vdd vss sg13g2_inv_1
 XMT timer vbp vdd vdd sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMTD timer en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -39,9 +40,10 @@ XI3 rst_b rst vdd vss sg13g2_inv_1
 * preset
 * During reset the OTA drives out through a diode-connected NMOS into inn, so
 * it holds inn at inp and out one Vgs above, with no fight at the output.
-* The 8 uA sink exceeds the demodulated bridge current, so the diode stays
-* on, and it charges C_int to the preset at 0.27 V/us after en rises. It
-* must stay below the OTA's 12 uA output source.
+* The sink, eight vbp units (about 6.4 uA at typical), exceeds the
+* demodulated bridge current, so the diode stays on. It must stay below the
+* OTA's output source, XM7, about 10 uA at typical; that margin was not
+* checked at slow and fast.
 XMS shift rst inn vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XML out out shift vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=1.7p pd=9.4u ps=12.1u
 XMK shift sink vss vss sg13_lv_nmos w=8u l=2u ng=8 ad=1.36p as=1.7p pd=10.7u ps=14.2u

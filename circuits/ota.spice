@@ -3,7 +3,8 @@
 
 * tail, 16 units (about 12 uA at typical)
 * Cascoded from vbpc, so the tail current and with it gm1, which sets the
-* impedance at the summing node, holds within 0.1% over 1.08 to 1.32 V.
+* impedance at the summing node, moves only with the bias core (0.5 to 0.8%
+* over 1.08 to 1.32 V in the design runs).
 XM5 t5 vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=16 ad=5.4p as=6.4p pd=38u ps=45u
 XM5C tail vbpc t5 vdd sg13_lv_pmos w=128u l=1u ng=16 ad=22p as=25p pd=150u ps=170u
 
@@ -32,16 +33,18 @@ XMBT vbnc vbnc vb1 vss sg13_lv_nmos w=0.8u l=0.5u ng=1 ad=0.27p as=0.27p pd=2.3u
 XMBB vb1 vb1 vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=0.51p as=0.51p pd=3.7u ps=3.7u
 
 * second stage, about 10 uA
-* XM6 is sized to XM7's current at XM3's Vgs, for a systematic offset under
-* 0.1 mV. XM7 is long for output resistance: at l=2u its supply dependence
-* moved the summing-node impedance by 0.4%.
+* XM6 is sized to XM7's current at XM3's Vgs: the offset at the lock voltage
+* is 0.04 and 0.03 mV at typical and slow, but 0.63 mV at fast and 125 C,
+* where XM7's current no longer matches. XM7 is long for output resistance:
+* at l=2u its supply dependence moved the summing-node impedance by about
+* 0.5% at the slow corner.
 XM6 out n1 vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=2.0p as=2.4p pd=14u ps=17u
 XM7 out vbp vdd vdd sg13_lv_pmos w=112u l=8u ng=14 ad=19p as=22p pd=130u ps=150u
 
 * compensation
 * 2.4 pF from the output into the cascode source mc4 (indirect, or cascode,
 * compensation) with 2 kOhm in series. Plain Miller compensation into n1
-* gave 26 deg at 7 MHz. This gives 63 to 71 deg at 11 to 14 MHz in the
+* gave 26 deg at 7 MHz. This gives 63 to 71 deg at 10.7 to 14.1 MHz in the
 * integrator loop.
 XCC cz out cap_cmim w=40u l=40u
 XRZ mc4 cz vss rppd w=0.5u l=4u b=0

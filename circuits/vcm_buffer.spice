@@ -17,12 +17,12 @@ XM4 n1 mir vss vss sg13_lv_nmos w=2u l=1u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 * output
 * 12 cascoded units (about 10 uA at typical) source the bridge half's peak
 * current, 4 to 7 uA, and XM6 sinks it. The output impedance at the bridge
-* frequency is 340 Ohm at typical and 350 Ohm at the slow corner.
+* frequency is 348 Ohm at typical and 377 Ohm at the slow corner.
 XM6 vcm n1 vss vss sg13_lv_nmos w=18u l=1u ng=6 ad=3.1p as=3.6p pd=21u ps=25u
 XM7 t7 vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=12 ad=4.1p as=4.8p pd=29u ps=34u
 XM7C vcm vbpc t7 vdd sg13_lv_pmos w=96u l=1u ng=12 ad=16p as=19p pd=112u ps=128u
 
-* compensation, about 75 deg with the vcm line's load
+* compensation, 70 to 75 deg with the vcm line's load
 XCC cz vcm cap_cmim w=20u l=20u
 XRZ n1 cz vss rppd w=0.5u l=80u b=0
 

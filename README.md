@@ -2,7 +2,7 @@
 
 This is the on-die temperature sensor of a microcontroller: a Wien-bridge frequency-locked loop at transistor level, on IHP SG13G2 with the 1.2 V sg13_lv devices. A ring VCO runs at four times the bridge frequency, a divide-by-4 of standard cells drives the bridge with a square wave and makes a chop clock 90 degrees behind it, and an NMOS chopper demodulates the bridge current into an integrator. The loop settles where the bridge phase is zero, so the locked frequency follows 1/(RC) of the rsil bridge resistors and with it the die temperature.
 
-Both integrator inputs are virtual grounds for the bridge. The summing node is held by the OTA (C_int = 50 pF, 11 to 14 MHz in the integrator loop, so about 1/(2 pi GBW C_int) = 300 to 500 Ohm), and the reference node by a two-stage vcm follower. Both take their currents from a cascoded constant-gm bias, so these impedances move by less than 1% over the supply range.
+Both integrator inputs are virtual grounds for the bridge. The summing node is held by the OTA (C_int = 50 pF, 11 to 14 MHz in the integrator loop, so about 1/(2 pi GBW C_int), 340 to 520 Ohm over the corners), and the reference node by a two-stage vcm follower. Both take their currents from a cascoded constant-gm bias, so these impedances move by less than 1% over the supply range.
 
 ```
            drive_p/drive_n (f_b)                     chop/chop_b (f_b, +90 deg)
@@ -77,7 +77,7 @@ The near-lock benches find their own lock. A coarse run of 20 us from a generic 
 
 ## Simulation time
 
-A microsecond of the whole loop costs 4 to 10 s of CPU alone (6.2 at typ, 10.3 at slow, 4.3 at fast, loop bench) with the options that run it to the end (gear, reltol 2e-4, chgtol 1e-16, and `klu` in every transient deck), and the near-lock decks tighten reltol to 1e-4 for their windows. The VCO's ramps take about 70% of the timepoints (doc/failures.rst). CI runs eight or more single-thread jobs at once, which about doubles each run's time. So the lock bench (nine runs of 157 us from en, 18 to 26 CPU minutes each alone) and the trim bench (seven settled runs a sample, about 50 CPU minutes a sample at typ, nine samples) do not fit CI's budget. Both run in CI with a 3-minute limit and stay on the pending list. The lock bench ran outside CI at typ (`signoff sim signoff/wien_fll.toml lock --corner typ`, schematic): 6.8e-6 % at -40 C, 7.4e-5 % at 27 C (2.9e-4 % after a test-mode exit) and 1.3e-3 % at 125 C against the 1 % row, released 24 to 31 us after en.
+A microsecond of the whole loop costs 4 to 10 s of CPU alone (6.2 at typ, 10.3 at slow, 4.3 at fast, loop bench, measured on the circuit before the integrator change; the new integrator was not timed alone) with the options that run it to the end (gear, reltol 2e-4, chgtol 1e-16, and `klu` in every transient deck), and the near-lock decks tighten reltol to 1e-4 for their windows. The VCO's ramps take about 70% of the timepoints (doc/failures.rst). CI runs eight or more single-thread jobs at once, which about doubles each run's time. So the lock bench (nine runs of 157 us from en, 18 to 26 CPU minutes each alone) and the trim bench (seven settled runs a sample, about 50 CPU minutes a sample at typ, nine samples) do not fit CI's budget. Both run in CI with a 3-minute limit and stay on the pending list. The lock bench ran outside CI at typ (`signoff sim signoff/wien_fll.toml lock --corner typ`, schematic): 6.8e-6 % at -40 C, 7.4e-5 % at 27 C (2.9e-4 % after a test-mode exit) and 1.3e-3 % at 125 C against the 1 % row, released 24 to 31 us after en.
 
 `python3 tools/cpu_table.py` prints the time of every run of the last signoff run of the loop configuration, with the total. The times of the CI run on a clean clone, the wall time of each single-thread run:
 
