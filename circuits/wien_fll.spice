@@ -9,7 +9,8 @@ XBRIDGE vss drive_p drive_n bridge_p bridge_n wien_bridge
 XZOH vdd vss vint drive_p drive_n vhold zoh
 XMUX vdd vss test_mode vhold vtest vctrl vctrl_mux
 XVCO vdd vss en vctrl clk vco
-XDIV vdd vss clk en drive_p drive_n chop chop_b fout divider
+XCHS vdd vss vbp vchop chop_supply
+XDIV vdd vss vchop clk en drive_p drive_n chop chop_b fout divider
 
 * supply decoupling, about 20 pF of NMOS gate, next to the bridge drivers
 * whose edges draw tens of mA for a few hundred ps
@@ -31,6 +32,8 @@ XWBN vbn vss cparasitic c=5f
 * vcm: the bias-to-integrator line and the chopper's reference wire, 35 fF in all
 XW8 vcm vss cparasitic c=35f
 XW9 en vss cparasitic c=30f
+* chop drivers' rail, about 150 um
+XW12 vchop vss cparasitic c=20f
 .ends wien_fll
 .include bias.spice
 .include vcm_buffer.spice
@@ -41,3 +44,4 @@ XW9 en vss cparasitic c=30f
 .include vctrl_mux.spice
 .include vco.spice
 .include divider.spice
+.include chop_supply.spice

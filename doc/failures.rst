@@ -379,11 +379,6 @@ has not been repeated on the circuit of attempt 2, and the cause is not
 isolated.
 
 
-sized for 19 Ohm against the nominal 64 kOhm. The row chopper_ron in
-signoff/chopper.toml fails there and is left failing. It would need switches
-about 1.5 times wider (with their charge injection), or a chop clock from a
-higher or regulated rail.
-
 Layout of the OTA, the vcm buffer and the bias
 ==============================================
 

@@ -1,127 +1,127 @@
 #!/usr/bin/env python3
-"""Supply sensitivity with one part at a time made ideal, for finding what sets it.
+"""Supply shift of the open loop, with one mechanism at a time taken out.
 
-Diagnostics only: each variant is a copy of the project with one circuit
-edit (an ideal rail, source or amplifier) that no sign-off bench ever uses.
-The supply bench runs on each copy through `signoff sim`, and the shares are
-written to a markdown table.
+Diagnostics only: the VCO is replaced by an ideal clock (tools/open_loop.sp)
+and some variants use ideal parts, which no sign-off bench does. At each
+supply the error current is measured at two bridge frequencies and the loop's
+lock is taken where it would be zero.
 """
 
-import argparse
+import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from settled import sensitivity  # noqa: E402
+from wienfll.deck import bench_body, kit_cells, run_ngspice, set_param, signoff_inputs, subckt_names  # noqa: E402
 from wienfll.errors import MeasurementError  # noqa: E402
-from wienfll.figures import parse_figures  # noqa: E402
+from wienfll.lock_estimate import HARMONIC_FACTOR  # noqa: E402
+from wienfll.open_loop import error_current, read_waveform, zero_frequency  # noqa: E402
 
-CHOP_CHAIN = r"^(X(?:C1|C2)[ABC]|XLCP|XLCN) (.*) vdd vss (sg13g2_\w+.*)$"
-DRIVE_CHAIN = r"^(X(?:D1|D2)[ABC]|XOUT|XLDN) (.*) vdd vss (sg13g2_\w+.*)$"
-FIXED_RAIL = "VFIX vfix vss {vdd}\n.ends divider"
+SUPPLIES = (1.08, 1.32)
+STEP = 0.998
+C_INT = 50e-12
+SKIP = 6e-6
+PERIODS = 8
 
-
-def fixed_rail(pattern):
-    def edit(files):
-        text = re.sub(pattern, r"\1 \2 vfix vss \3", files["circuits/divider.spice"], flags=re.MULTILINE)
-        files["circuits/divider.spice"] = text.replace(".ends divider", FIXED_RAIL, 1)
-    return edit
-
-
-def both_rails(files):
-    fixed_rail(CHOP_CHAIN)(files)
-    text = re.sub(DRIVE_CHAIN, r"\1 \2 vfix vss \3", files["circuits/divider.spice"], flags=re.MULTILINE)
-    files["circuits/divider.spice"] = text
+IDEAL_CHOPPER = """.subckt chopper vss bridge_p bridge_n sum ref chop chop_b
+.model ideal_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+S1 bridge_p sum chop vss ideal_switch
+S2 bridge_n ref chop vss ideal_switch
+S3 bridge_p ref chop_b vss ideal_switch
+S4 bridge_n sum chop_b vss ideal_switch
+.ends chopper"""
 
 
-def ideal_vcm(files):
-    files["circuits/wien_fll.spice"] = re.sub(r"^XVCM .*$", "VVCM vcm vss 0.262", files["circuits/wien_fll.spice"],
-                                              flags=re.MULTILINE)
+def supply_rail(netlist, body):
+    return netlist, _replace(body, r"^XCHS .*$", "VCHS vchop vdd 0")
 
 
-def ideal_ota(files):
-    files["circuits/integrator.spice"] = re.sub(r"^XA .* ota$", "EA out vss inp inn 1e5",
-                                                files["circuits/integrator.spice"], flags=re.MULTILINE)
+def ideal_switches(netlist, body):
+    return _replace(netlist, r"(?ims)^\.subckt chopper\b.*?^\.ends\b[^\n]*", IDEAL_CHOPPER), body
+
+
+def _replace(text, pattern, new):
+    result, count = re.subn(pattern, new, text, count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise MeasurementError(f"variant edit found nothing for {pattern!r}")
+    return result
 
 
 VARIANTS = {
-    "as_built": ("the circuit as it is", lambda files: None),
-    "chop_rail": ("chopper clock chains on an ideal fixed rail", fixed_rail(CHOP_CHAIN)),
-    "drive_rail": ("bridge drive chains on an ideal fixed rail", fixed_rail(DRIVE_CHAIN)),
-    "both_rails": ("chopper clock and bridge drive chains on an ideal fixed rail", both_rails),
-    "ideal_vcm": ("vcm from an ideal source", ideal_vcm),
-    "ideal_ota": ("the integrator's OTA as an ideal gain of 1e5", ideal_ota),
+    "as_built": ("the circuit as it is", lambda netlist, body: (netlist, body)),
+    "supply_rail": ("chop drivers on the supply, as before their own rail", supply_rail),
+    "ideal_switches": ("chopper switches ideal (10 Ohm, no charge, no gate current)", ideal_switches),
 }
 
-FIGURES = ("f_drive_khz_low", "f_drive_khz_high", "sens_c_per_v")
+
+def bridge_frequency(folder, header, netlist, provided):
+    body = bench_body(ROOT / "benches" / "lock_estimate.sp", ROOT, provided)
+    text = "\n".join(["* lock estimate", header, netlist, kit_cells(body, provided), body])
+    figures = run_ngspice(folder, "estimate", text, ["f0_khz"])
+    return 1e3 * HARMONIC_FACTOR * figures["f0_khz"]
 
 
-def project_copy(name, folder):
-    if folder.exists():
-        shutil.rmtree(folder)
-    listed = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
-    for path in listed:
-        target = folder / path
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / path, target)
-    files = {path: (folder / path).read_text() for path in
-             ("circuits/divider.spice", "circuits/wien_fll.spice", "circuits/integrator.spice")}
-    before = dict(files)
-    VARIANTS[name][1](files)
-    if name != "as_built" and files == before:
-        raise RuntimeError(f"variant {name} changed nothing")
-    for path, text in files.items():
-        (folder / path).write_text(text)
-
-
-def run(name, corner, folder):
-    copy = folder / name
-    project_copy(name, copy)
-    result = subprocess.run(["signoff", "sim", "signoff/wien_fll.toml", "supply", "--corner", corner],
-                            cwd=copy, capture_output=True, text=True)
-    post = copy / "build" / "signoff" / "wien_fll.sim.supply" / "spec" / "supply" / corner / "post.log"
-    try:
-        figures = parse_figures(post.read_text(), FIGURES)
-    except (OSError, MeasurementError) as error:
-        return name, None, f"{error}: " + result.stdout[-400:] + result.stderr[-400:]
-    return name, tuple(figures[figure] for figure in FIGURES), ""
+def one_run(folder, header, netlist, body, provided, supply, frequency):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = set_param(set_param(body, "vsup", supply), "fb", round(frequency, 1))
+    text = "\n".join([f"* open loop, {supply} V, {frequency:.1f} Hz", header, netlist, kit_cells(deck, provided), deck])
+    run_ngspice(folder, "open_loop", text, [])
+    time, drive, vint = read_waveform(folder / "waveform.txt")
+    return error_current(time, drive, vint, supply / 2, C_INT, SKIP, PERIODS)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="typ")
-    parser.add_argument("--jobs", type=int, default=3)
-    parser.add_argument("--out", default=None)
-    parser.add_argument("variants", nargs="*", default=list(VARIANTS))
-    args = parser.parse_args()
-    folder = ROOT / "build" / "diagnostics" / args.corner
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda name: run(name, args.corner, folder), args.variants))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    header, netlist = signoff_inputs()
+    provided = subckt_names(netlist)
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    corner = os.environ.get("SIGNOFF_CORNER", "corner")
+    jobs = int(os.environ.get("DIAGNOSTICS_JOBS", "4"))
+    body = bench_body(ROOT / "tools" / "open_loop.sp", ROOT, provided)
+    guess = bridge_frequency(folder, header, netlist, provided)
 
-    lines = [f"Supply sensitivity with one part made ideal, corner {args.corner} (schematic, supply bench).",
-             f"Generated by `python3 tools/supply_diagnostics.py --corner {args.corner}`; diagnostics only.", "",
-             "| Variant | What is ideal | f at 1.08 V (kHz) | f at 1.32 V (kHz) | shift (%) | C/V |",
-             "|---|---|---|---|---|---|"]
-    failed = False
-    for name, figures, error in results:
-        if figures is None:
-            failed = True
-            lines.append(f"| {name} | {VARIANTS[name][0]} | failed | | | |")
-            print(f"{name}: {error}", file=sys.stderr)
-            continue
-        low, high, sens = figures
-        lines.append(f"| {name} | {VARIANTS[name][0]} | {low:.3f} | {high:.3f} | {100 * (high / low - 1):+.3f} | {sens:.2f} |")
-    text = "\n".join(lines) + "\n"
-    print(text)
-    if args.out:
-        Path(args.out).write_text(text)
-    return 1 if failed else 0
+    runs = []
+    for name, (_, edit) in VARIANTS.items():
+        variant_netlist, variant_body = edit(netlist, body)
+        for supply in SUPPLIES:
+            for frequency in (guess, guess * STEP):
+                runs.append((name, supply, frequency, variant_netlist, variant_body))
+
+    def work(run):
+        name, supply, frequency, variant_netlist, variant_body = run
+        where = folder / f"{name}_{supply:g}_{frequency:.0f}"
+        return one_run(where, header, variant_netlist, variant_body, provided, supply, frequency)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(work, runs))
+
+    currents = {(run[0], run[1], run[2]): result for run, result in zip(runs, results)}
+    lines = [f"| {corner} | Variant | What is changed | lock at 1.08 V (kHz) | lock at 1.32 V (kHz) | shift (%) | C/V |",
+             "|---|---|---|---|---|---|---|"]
+    for name, (about, _) in VARIANTS.items():
+        locks = []
+        for supply in SUPPLIES:
+            (i1, _), (i2, _) = currents[(name, supply, guess)], currents[(name, supply, guess * STEP)]
+            locks.append(zero_frequency(guess, i1, guess * STEP, i2))
+        shift = 100 * (locks[1] / locks[0] - 1)
+        per_volt = sensitivity(locks[0] / 1e3, locks[1] / 1e3, temperature)
+        print(f"shift_pct_{name} = {shift:.5f}")
+        print(f"sens_c_per_v_{name} = {per_volt:.4f}")
+        lines.append(f"| {corner} | {name} | {about} | {locks[0] / 1e3:.3f} | {locks[1] / 1e3:.3f} | {shift:+.4f} | {per_volt:.3f} |")
+    worst = max(residue for _, residue in results)
+    print(f"fit_residue_max_uv = {1e6 * worst:.3f}")
+    (folder / "table.md").write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        main()
+    except (MeasurementError, KeyError, ValueError) as error:
+        print(f"supply_diagnostics: {error}", file=sys.stderr)
+        sys.exit(1)
