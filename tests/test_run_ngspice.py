@@ -40,3 +40,8 @@ def test_written_files_are_kept_under_the_run_name(tmp_path):
 def test_a_run_that_writes_nothing_fails(tmp_path):
     with pytest.raises(MeasurementError, match="wrote no loop_run1.txt"):
         run_and_keep(tmp_path, "loop_15", (CASES / "divider_op.sp").read_text(), "loop_run1")
+
+
+def test_lost_measure_fails_with_ngspice_own_line(tmp_path):
+    with pytest.raises(MeasurementError, match=r"ngspice in lost: Error: measure +t_cross"):
+        run_ngspice(tmp_path, "lost", (CASES / "lost_measure.sp").read_text(), ["x"])

@@ -16,7 +16,7 @@ _PARAM = r"^(\s*\.param\s+{name}\s*=\s*)\S+"
 # ngspice output that makes a run's results worthless, though it may still
 # exit with 0: errors, a stopped transient, and warnings after which it goes
 # on with no initial condition or a false 'if'
-_FAILED = re.compile(r"^\s*(Error\b|ERROR\b|Fatal\b)|Timestep too small|simulation\(s\) aborted|"
+_FAILED = re.compile(r"^[ \t]*(Error\b|ERROR\b|Fatal\b)|Timestep too small|simulation\(s\) aborted|"
                      r"^Warning from checkvalid|IC on non-existent node|no such vector", re.MULTILINE)
 
 
