@@ -133,6 +133,10 @@ On a fresh machine of this kind (ngspice, the IHP kit under /opt/pdk and signoff
 
 `make layout` draws the chopper, the OTA, the vcm buffer and the bias into build/layout (doc/layout.rst), and `make test` does so before signoff. `python3 tools/supply_diagnostics.py --corner typ` runs the supply bench with one part at a time made ideal (diagnostics only, doc/supply_diagnostics.md). `make sim BENCH=ota_ac CORNER=slow` runs any one bench at one corner, and `make sim BENCH=ron` the on-resistance fixtures, which no row uses. `bash .ci/run` is what CI runs.
 
+`make crossed` runs each block's shortest bench once at four crossed corners, which the specification's ranges allow and the three locked corners leave out: the fast corner at 1.08 V (ff_low), the slow corner at 1.32 V (ss_high), the slow corner with the passives at wcs (ss_wcs) and the fast corner with the passives at bcs (ff_bcs). Each moves one thing away from a locked corner, so a block that stops working there has one cause to look at. The crossings and benches are in signoff/crossed/crossed_corners.toml, outside signoff/*.toml, so CI never runs them. The target runs two simulations at a time (about 70 CPU minutes, 40 minutes of wall time on a shared machine), then tools/crossed_table.py writes doc/crossed_corners.md from the logs in build/crossed. It exits non-zero when a check fails or did not run, and writes the table either way.
+
+Its first run (schematic, commit 1097ccb) found two rows missed. The OTA gain at ff_low is 59.8 dB, because at 1.08 V the loop locks at 0.357 V (0.420 V at the fast corner) and the gain falls as the output moves down. The phase margin at ff_bcs is 45.4 deg, with the integrator loop crossing over at 15.9 MHz (10.7 MHz at the fast corner). We think this is because the crossover follows gm1/C_int, which the bcs bias resistor and MIM capacitors both raise, while the second stage's pole does not follow. Four runs gave no figures. The loop bench at ff_low lost a measure in its estimate stage, because the coarse run from the generic 0.55 V start overshot the lock (started at 0.36 V by hand, `--at vstart=0.36`, it locks at 308.30 kHz). The ota_ac bench at ss_wcs lost its 0.3 V VCO point at -40 C, and the vco bench failed its operating point at ss_high and stalled at ss_wcs. The whole loop locked at the other three crossings.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -141,7 +145,7 @@ On a fresh machine of this kind (ngspice, the IHP kit under /opt/pdk and signoff
 | benches/ | ngspice benches, the Python command benches (ota_ac, lock, trim) and the settled-figure post script |
 | wienfll/ | measurement code: figures, deck assembly, settling, lock estimate, the trim fit |
 | tests/ | pytest tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | the sign-off configurations (the loop, and each drawn block), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the loop, and each drawn block), the locked limits and the pending list; crossed/ holds the crossed corners, which only `make crossed` runs |
 | layout/ | the klayout.db script that draws the chopper, OTA, vcm buffer and bias from the kit's PCells (`make layout`), and its picture script |
-| tools/ | the CPU table of a sign-off run, and the supply diagnostics |
-| doc/ | design review, design failures, layout, supply diagnostics |
+| tools/ | the CPU table of a sign-off run, the supply diagnostics and the crossed-corner table |
+| doc/ | design review, design failures, layout, supply diagnostics, crossed corners |
