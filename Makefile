@@ -8,7 +8,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= loop
 CORNER ?= typ
 
-.PHONY: setup test pytest layout signoff sim loop clean
+# mismatch samples of the supply bench at typ
+SAMPLES ?= 10
+JOBS ?= 3
+MC_OUT ?= build/monte_carlo_supply
+MC_DOC ?= doc/monte_carlo_supply.md
+MC_SIM = signoff sim signoff/wien_fll.toml supply --corner typ --samples $(SAMPLES) -j $(JOBS) --out $(MC_OUT)
+
+.PHONY: setup test pytest layout signoff sim loop monte-carlo-supply clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -33,6 +40,14 @@ sim:
 
 loop: setup
 	signoff sim signoff/wien_fll.toml loop --corner typ
+
+# signoff sim exits non-zero while the row is unmet or any run failed, so go on
+# to the table, which records every sample and fails when one did not settle
+monte-carlo-supply:
+	@test "$(SAMPLES)" -ge 2 2>/dev/null || { echo "SAMPLES must be 2 or more: signoff sim draws no single sample"; exit 1; }
+	-$(MC_SIM)
+	$(PYTHON) tools/monte_carlo_supply.py $(MC_OUT)/spec/supply --samples $(SAMPLES) \
+	  --command "make monte-carlo-supply SAMPLES=$(SAMPLES)" --sim "$(MC_SIM)" --out $(MC_DOC)
 
 clean:
 	rm -rf build

@@ -1,0 +1,142 @@
+import importlib.util
+import shutil
+import statistics
+from pathlib import Path
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("monte_carlo_supply", "tools/monte_carlo_supply.py")
+monte_carlo_supply = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(monte_carlo_supply)
+
+CASES = Path("tests/cases/monte_carlo_supply")
+HIGH = (505.19, 504.29, 2.396635)
+LOW = (506.02, 505.85, 0.4516284)
+
+
+def make_sample(runs, seed, post=None, run_log=None, deck_seed=None, mismatch=True):
+    folder = runs / ("typ" if seed is None else f"typ_sample_{seed}")
+    folder.mkdir(parents=True)
+    library = "mos_tt_mismatch" if mismatch else "mos_tt"
+    (folder / "run.sp").write_text(f"* run at tt, 1.2 V, 27 C\n.lib /pdk/cornerMOSlv.lib {library}\n"
+                                   f".option seed={deck_seed or seed or 1} method=gear reltol=2e-4\n")
+    if post:
+        shutil.copy(CASES / post, folder / "post.log")
+    if run_log:
+        shutil.copy(CASES / run_log, folder / "run.log")
+    return folder
+
+
+def record(runs, count, out):
+    return monte_carlo_supply.main([str(runs), "--samples", str(count), "--command", "make monte-carlo-supply SAMPLES=3",
+                                    "--sim", "signoff sim signoff/wien_fll.toml supply --corner typ --samples 3",
+                                    "--commit", "abc1234", "--out", str(out)])
+
+
+def test_known_post_log_gives_its_row(tmp_path):
+    folder = make_sample(tmp_path, 1, "settled_high.log")
+    sample = monte_carlo_supply.read_sample(folder, 1)
+    assert sample.failure == ""
+    assert (sample.seed, sample.low, sample.high, sample.sens) == (1, *HIGH)
+
+
+@pytest.mark.parametrize("order", [(HIGH, LOW), (LOW, HIGH)])
+def test_statistics_and_worst_in_either_order(order):
+    samples = [monte_carlo_supply.Sample(seed, *figures) for seed, figures in enumerate(order, start=1)]
+    summary = monte_carlo_supply.summarize(samples)
+    assert (summary.settled, summary.failed) == (2, 0)
+    assert summary.mean == pytest.approx(((HIGH[0] + LOW[0]) / 2, (HIGH[1] + LOW[1]) / 2, (HIGH[2] + LOW[2]) / 2))
+    assert summary.sigma[2] == pytest.approx(statistics.stdev([HIGH[2], LOW[2]]))
+    assert summary.worst.sens == HIGH[2]
+    assert summary.worst.seed == 1 + order.index(HIGH)
+
+
+def test_failures_are_counted_and_left_out_of_the_statistics():
+    samples = [monte_carlo_supply.Sample(1, *LOW), monte_carlo_supply.Sample(2, failure="not settled"),
+               monte_carlo_supply.Sample(3, *HIGH)]
+    summary = monte_carlo_supply.summarize(samples)
+    assert (summary.settled, summary.failed) == (2, 1)
+    assert summary.mean[2] == pytest.approx((HIGH[2] + LOW[2]) / 2)
+    assert summary.worst.seed == 3
+
+
+def test_unsettled_run_keeps_the_reason_from_its_post_log(tmp_path):
+    sample = monte_carlo_supply.read_sample(make_sample(tmp_path, 2, "unsettled.log"), 2)
+    assert sample.sens is None
+    assert sample.failure.startswith("not settled: the extrapolation moves the frequency by 0.00412%")
+
+
+@pytest.mark.parametrize("post, reason", [
+    ("nan.log", "garbled post log: sens_c_per_v: not finite: 'nan'"),
+    ("truncated.log", "garbled post log: not printed: sens_c_per_v"),
+    ("crashed.log", "post script crashed: KeyError: 'supply'"),
+])
+def test_garbled_post_log_is_a_failure(tmp_path, post, reason):
+    sample = monte_carlo_supply.read_sample(make_sample(tmp_path, 1, post), 1)
+    assert sample.failure == reason
+    assert (sample.low, sample.high, sample.sens) == (None, None, None)
+
+
+def test_missing_post_log_is_a_failure(tmp_path):
+    failed = monte_carlo_supply.read_sample(make_sample(tmp_path / "a", 1, run_log="ngspice_error.log"), 1)
+    assert failed.failure.startswith("no post log; ngspice: Error: Timestep too small")
+    stopped = monte_carlo_supply.read_sample(make_sample(tmp_path / "b", 1, run_log="unfinished.log"), 1)
+    assert stopped.failure == "no post log, and the ngspice log names no error"
+    assert monte_carlo_supply.read_sample(make_sample(tmp_path / "c", 1), 1).failure == "no post log, and no ngspice log"
+    assert monte_carlo_supply.read_sample(tmp_path / "d" / "typ_sample_1", 1).failure == "no run folder"
+
+
+def test_deck_must_be_the_sample_it_is_named_after(tmp_path):
+    other = monte_carlo_supply.read_sample(make_sample(tmp_path / "a", 2, "settled_high.log", deck_seed=7), 2)
+    assert other.failure == "the deck is not seeded with 2"
+    plain = monte_carlo_supply.read_sample(make_sample(tmp_path / "b", 2, "settled_high.log", mismatch=False), 2)
+    assert plain.failure == "the deck has no mismatch models"
+
+
+def test_record_lists_every_sample(tmp_path):
+    runs, out = tmp_path / "spec" / "supply", tmp_path / "record.md"
+    make_sample(runs, 1, "settled_low.log")
+    make_sample(runs, 2, "unsettled.log")
+    make_sample(runs, 3, "settled_high.log")
+    make_sample(runs, None, "settled_low.log", mismatch=False)
+    assert record(runs, 3, out) == 1
+    text = out.read_text()
+    assert "generated by tools/monte_carlo_supply.py from the schematic" in text
+    assert "`make monte-carlo-supply SAMPLES=3`" in text
+    assert "| 1 | 506.020 | 505.850 | 0.452 | settled |" in text
+    assert "| 2 | | | | failed: not settled: the extrapolation moves" in text
+    assert "| 3 | 505.190 | 504.290 | 2.397 | settled |" in text
+    assert "1 of 3 samples failed" in text
+    assert f"| Mean | 505.605 | 505.070 | {(HIGH[2] + LOW[2]) / 2:.3f} |" in text
+    assert f"| Sigma | 0.587 | 1.103 | {statistics.stdev([HIGH[2], LOW[2]]):.3f} |" in text
+    assert "| Worst | | | 2.397 (seed 3) |" in text
+    assert "without mismatch, which gave 506.020 and 505.850 kHz" in text
+
+
+def test_absent_samples_are_recorded_as_failures(tmp_path):
+    runs, out = tmp_path / "supply", tmp_path / "record.md"
+    make_sample(runs, 1, "settled_high.log")
+    assert record(runs, 3, out) == 1
+    text = out.read_text()
+    assert "| 2 | | | | failed: no run folder |" in text
+    assert "| 3 | | | | failed: no run folder |" in text
+    assert "2 of 3 samples failed. A sigma needs two settled samples." in text
+    assert "| Sigma" not in text
+
+
+def test_no_settled_sample_gives_no_statistics(tmp_path):
+    runs, out = tmp_path / "supply", tmp_path / "record.md"
+    make_sample(runs, 1, "nan.log")
+    make_sample(runs, 2, "unsettled.log")
+    assert record(runs, 2, out) == 1
+    text = out.read_text()
+    assert "No sample settled (2 of 2 failed)" in text
+    assert "| Mean" not in text
+
+
+def test_samples_of_another_draw_are_refused(tmp_path):
+    runs, out = tmp_path / "supply", tmp_path / "record.md"
+    for seed in (1, 2, 3):
+        make_sample(runs, seed, "settled_high.log")
+    assert record(runs, 2, out) == 2
+    assert not out.exists()

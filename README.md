@@ -133,6 +133,8 @@ On a fresh machine of this kind (ngspice, the IHP kit under /opt/pdk and signoff
 
 `make layout` draws the chopper, the OTA, the vcm buffer and the bias into build/layout (doc/layout.rst), and `make test` does so before signoff. `python3 tools/supply_diagnostics.py --corner typ` runs the supply bench with one part at a time made ideal (diagnostics only, doc/supply_diagnostics.md). `make sim BENCH=ota_ac CORNER=slow` runs any one bench at one corner, and `make sim BENCH=ron` the on-resistance fixtures, which no row uses. `bash .ci/run` is what CI runs.
 
+`make monte-carlo-supply` runs the supply bench at typ over ten mismatch samples (`signoff sim signoff/wien_fll.toml supply --corner typ --samples 10`) and writes doc/monte_carlo_supply.md with tools/monte_carlo_supply.py. The record has a row for every sample, with its seed, both locked frequencies and the sensitivity, or the reason from its post log where it did not settle, followed by the mean, sigma and worst of the settled samples and the count of failures. signoff numbers the samples 1 to N and seeds each with its own number, so a rerun draws the same circuits, and leaves each run in build/monte_carlo_supply/spec/supply/typ_sample_N. The supply_sensitivity row has no samples of its own, so the same command also runs typ without mismatch, which the record quotes. `SAMPLES` sets the count (signoff draws at least two) and `JOBS` the runs at once (3). A sample took 19 CPU minutes at typ (141 us simulated), so the whole record costs about 3.5 CPU hours. The target fails after writing the record when any sample did not settle. The ten-sample record has not been made yet, because the circuit is still changing.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -143,5 +145,5 @@ On a fresh machine of this kind (ngspice, the IHP kit under /opt/pdk and signoff
 | tests/ | pytest tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configurations (the loop, and each drawn block), the locked limits and the pending list |
 | layout/ | the klayout.db script that draws the chopper, OTA, vcm buffer and bias from the kit's PCells (`make layout`), and its picture script |
-| tools/ | the CPU table of a sign-off run, and the supply diagnostics |
+| tools/ | the CPU table of a sign-off run, the supply diagnostics, and the record of the supply bench over mismatch samples |
 | doc/ | design review, design failures, layout, supply diagnostics |
