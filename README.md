@@ -137,6 +137,8 @@ On a fresh machine of this kind (ngspice, the IHP kit under /opt/pdk and signoff
 
 Its first run (schematic, commit 1097ccb) found two rows missed. The OTA gain at ff_low is 59.8 dB, because at 1.08 V the loop locks at 0.357 V (0.420 V at the fast corner) and the gain falls as the output moves down. The phase margin at ff_bcs is 45.4 deg, with the integrator loop crossing over at 15.9 MHz (10.7 MHz at the fast corner). We think this is because the crossover follows gm1/C_int, which the bcs bias resistor and MIM capacitors both raise, while the second stage's pole does not follow. Four runs gave no figures. The loop bench at ff_low lost a measure in its estimate stage, because the coarse run from the generic 0.55 V start overshot the lock (started at 0.36 V by hand, `--at vstart=0.36`, it locks at 308.30 kHz). The ota_ac bench at ss_wcs lost its 0.3 V VCO point at -40 C, and the vco bench failed its operating point at ss_high and stalled at ss_wcs. The whole loop locked at the other three crossings.
 
+`make monte-carlo-supply` runs the supply bench at typ over ten mismatch samples (`signoff sim signoff/wien_fll.toml supply --corner typ --samples 10`) and writes doc/monte_carlo_supply.md with tools/monte_carlo_supply.py. The record has a row for every sample, with its seed, both locked frequencies and the sensitivity, or the reason from its post log where it did not settle, followed by the mean, sigma and worst of the settled samples and the count of failures. signoff numbers the samples 1 to N and seeds each with its own number, so a rerun draws the same circuits, and leaves each run in build/monte_carlo_supply/spec/supply/typ_sample_N. The supply_sensitivity row has no samples of its own, so the same command also runs typ without mismatch, which the record quotes. `SAMPLES` sets the count (signoff draws at least two) and `JOBS` the runs at once (3). A sample took 19 CPU minutes at typ (141 us simulated), so the whole record costs about 3.5 CPU hours. The target fails after writing the record when any sample did not settle. The ten-sample record has not been made yet, because the circuit is still changing.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -147,5 +149,5 @@ Its first run (schematic, commit 1097ccb) found two rows missed. The OTA gain at
 | tests/ | pytest tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configurations (the loop, and each drawn block), the locked limits and the pending list; crossed/ holds the crossed corners, which only `make crossed` runs |
 | layout/ | the klayout.db script that draws the chopper, OTA, vcm buffer and bias from the kit's PCells (`make layout`), and its picture script |
-| tools/ | the CPU table of a sign-off run, the supply diagnostics and the crossed-corner table |
-| doc/ | design review, design failures, layout, supply diagnostics, crossed corners |
+| tools/ | the CPU table of a sign-off run, the supply diagnostics, the crossed-corner table and the record of the supply bench over mismatch samples |
+| doc/ | design review, design failures, layout, supply diagnostics, crossed corners, supply over mismatch |
