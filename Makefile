@@ -15,7 +15,7 @@ MC_OUT ?= build/monte_carlo_supply
 MC_DOC ?= doc/monte_carlo_supply.md
 MC_SIM = signoff sim signoff/wien_fll.toml supply --corner typ --samples $(SAMPLES) -j $(JOBS) --out $(MC_OUT)
 
-.PHONY: setup test pytest layout signoff sim loop crossed crossed-runs monte-carlo-supply clean
+.PHONY: setup test pytest layout signoff sim loop crossed crossed-runs monte-carlo-supply supply-diagnostics clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -72,6 +72,17 @@ monte-carlo-supply:
 	-$(MC_SIM)
 	$(PYTHON) tools/monte_carlo_supply.py $(MC_OUT)/spec/supply --samples $(SAMPLES) \
 	  --command "make monte-carlo-supply SAMPLES=$(SAMPLES)" --sim "$(MC_SIM)" --out $(MC_DOC)
+
+# Open-loop supply diagnostics with ideal parts, outside CI, at typ and the
+# worst corner of the supply row
+DIAGNOSTIC_CORNERS ?= typ fast
+DIAGNOSTIC_RUNS := build/signoff/diagnostics.sim.supply_diagnostics/spec/supply_diagnostics
+
+supply-diagnostics:
+	for corner in $(DIAGNOSTIC_CORNERS); do \
+	  signoff sim tools/diagnostics.toml supply_diagnostics --corner $$corner --schematic || exit 1; \
+	done
+	$(PYTHON) tools/supply_diagnostics.py --collect $(DIAGNOSTIC_RUNS) $(DIAGNOSTIC_CORNERS) > doc/supply_diagnostics.md
 
 clean:
 	rm -rf build

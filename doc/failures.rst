@@ -367,17 +367,63 @@ The supply row is unmet. Attempts so far, each at typical on the schematic:
    (505.19 kHz at 1.08 V, 504.29 kHz at 1.32 V, settled supply bench, whose
    1.08 V run still drifted by about 1e-5 a window and so failed its own
    settling check).
+3. The chop drivers' last stage on its own rail (chop_supply): about
+   1.6 C/V (504.568 kHz at 1.08 V, 503.96 kHz at 1.32 V, supply bench at
+   typical, the 1.32 V run extrapolated from windows 504034, 503994,
+   503974 Hz, so it failed its own 0.003% settling check).
 
-`python3 tools/supply_diagnostics.py` runs the supply bench with one part
-made ideal at a time. On the circuit of attempt 1 (doc/supply_diagnostics.md)
-the shift grew from -0.68% to -1.27% with the chopper clock and the bridge
-drive both on an ideal fixed rail, and shrank only to -0.51% with an ideal
-vcm. So the drive amplitude and the chop swing partly cancel a larger shift
-of about -1.3% from elsewhere in the loop (the zoh's and the mux's switches
-on the VCO control, the divider's flops, or the OTA's input error); that run
-has not been repeated on the circuit of attempt 2, and the cause is not
-isolated.
+The row stays unmet after these three attempts, with 1.6 C/V at typical as
+its best figure.
 
+What was found
+~~~~~~~~~~~~~~
+The old diagnostics ran the closed-loop supply bench once per variant (30
+minutes a run) and split the divider's rails, which fed chains on one rail
+from flops on another and so moved their edges by 25 to 47 ps. They were
+replaced by an open-loop bench (tools/open_loop.sp, `make
+supply-diagnostics`): an ideal clock takes the VCO's place, and the
+integrator's slope at two bridge frequencies gives the frequency where the
+demodulated current would be zero. At typical it reproduces the loop's
+shift (-0.184% open loop against -0.18% closed loop before the fix, -0.121%
+against -0.121% after it).
+
+- With ideal switches in the chopper the shift is +0.02%, so the switches
+  set it.
+- With the summing and reference nodes held by ideal sources, the DC current
+  into both nodes together was 0.8 nA at 1.08 V and 5.6 nA at 1.32 V, where
+  ideal switches give none. That is gate tunnelling: one 192 um switch at
+  typical passes 0.63 nA from its gate at 1.08 V and 3.0 nA at 1.32 V, and
+  the switch that is on feeds it into the summing node. The change, about
+  2.4 nA against the demodulator's 3.7 pA/Hz, moves the lock by 0.125%.
+- With the gate swing fixed at 1.0 V and ideal virtual grounds the shift is
+  under 0.001%. With the real integrator and vcm buffer it is still about
+  -0.11%. A 20 pF capacitor across the OTA inputs removed most of that
+  (+0.026% open loop), so the rest comes from the difference between the
+  two nodes' transients after each chop edge, where the bridge current into
+  each steps by about 8 uA and the OTA and the vcm buffer answer within
+  tens of ns (the nodes differed by up to 18 mV). That capacitor took the
+  vcm buffer's phase margin to 12 deg. Recompensated for it (4.8 pF), the
+  buffer's impedance at the reference node rose to 1.4 to 1.7 kOhm, a ratio
+  of 29 to 78 against the 100 of the termination rows, and the integrator's
+  phase margin fell to 33 deg. A 2 kOhm resistor in series with it restored
+  58 deg but removed its effect. In open-loop runs at typical that were not
+  kept, twice the output current in the vcm buffer
+  or in the OTA, ideal hold switches, slower chop edges, an exactly
+  complementary chop_b and a break-before-make last stage each left the
+  shift at -0.1% or made it worse.
+
+Fix and what is left
+~~~~~~~~~~~~~~~~~~~~
+The chop chains' last stage now runs from vchop, a shunt regulator (a feed
+of eight vbp units into two stacked NMOS diodes with 18 pF of MOS
+reservoir), which holds the switches' gate voltage near 1.0 V at typical
+and 0.8 to 0.9 V at the fast corner whatever the supply. At the slow corner
+and cold the clamp sits near the supply, where the gate current is small.
+The price is the chopper's on resistance at the slow corner, now 0.041% of
+R in the loop (ron bench), against 0.030% with the gate at the supply.
+The node transients remain, and a termination that stays low up to tens of
+MHz at both nodes, without a capacitor across the OTA inputs, would need a
+faster vcm buffer or a fully differential integrator.
 
 Layout of the OTA, the vcm buffer and the bias
 ==============================================
