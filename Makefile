@@ -73,16 +73,16 @@ monte-carlo-supply:
 	$(PYTHON) tools/monte_carlo_supply.py $(MC_OUT)/spec/supply --samples $(SAMPLES) \
 	  --command "make monte-carlo-supply SAMPLES=$(SAMPLES)" --sim "$(MC_SIM)" --out $(MC_DOC)
 
-# Open-loop supply diagnostics with ideal parts, outside CI, at typ and the
-# worst corner of the supply row
-DIAGNOSTIC_CORNERS ?= typ fast
-DIAGNOSTIC_RUNS := build/signoff/diagnostics.sim.supply_diagnostics/spec/supply_diagnostics
+# Open-loop supply diagnostics with ideal parts, outside CI, at every corner
+DIAGNOSTIC_CORNERS ?= typ slow fast
 
+# each corner in its own folder, since a signoff sim empties its folder first
 supply-diagnostics:
 	for corner in $(DIAGNOSTIC_CORNERS); do \
-	  signoff sim tools/diagnostics.toml supply_diagnostics --corner $$corner --schematic || exit 1; \
+	  signoff sim tools/diagnostics.toml supply_diagnostics --corner $$corner --schematic \
+	    --out build/diagnostics/$$corner || exit 1; \
 	done
-	$(PYTHON) tools/supply_diagnostics.py --collect $(DIAGNOSTIC_RUNS) $(DIAGNOSTIC_CORNERS) > doc/supply_diagnostics.md
+	$(PYTHON) tools/supply_diagnostics.py --collect build/diagnostics $(DIAGNOSTIC_CORNERS) > doc/supply_diagnostics.md
 
 clean:
 	rm -rf build

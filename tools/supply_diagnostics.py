@@ -129,7 +129,7 @@ def collect(folder, corners):
              "frequencies. The variant supply_rail puts the chop drivers back on the supply, as they were before "
              "their own rail, so it shows the circuit before that fix.", ""]
     for corner in corners:
-        table = Path(folder) / corner / "table.md"
+        table = Path(folder) / corner / "spec" / "supply_diagnostics" / corner / "table.md"
         if not table.is_file():
             raise MeasurementError(f"no table for corner {corner} in {folder}")
         lines += [table.read_text().rstrip("\n"), ""]

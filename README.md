@@ -2,7 +2,7 @@
 
 This is the on-die temperature sensor of a microcontroller: a Wien-bridge frequency-locked loop at transistor level, on IHP SG13G2 with the 1.2 V sg13_lv devices. A ring VCO runs at four times the bridge frequency, a divide-by-4 of standard cells drives the bridge with a square wave and makes a chop clock 90 degrees behind it, and an NMOS chopper demodulates the bridge current into an integrator. The loop settles where the bridge phase is zero, so the locked frequency follows 1/(RC) of the rsil bridge resistors and with it the die temperature.
 
-Both integrator inputs are virtual grounds for the bridge. The summing node is held by the OTA (C_int = 50 pF, 11 to 14 MHz in the integrator loop, so about 1/(2 pi GBW C_int), 340 to 520 Ohm over the corners), and the reference node by a two-stage vcm follower. Both take their currents from a cascoded constant-gm bias, so these impedances move by less than 1% over the supply range.
+Both integrator inputs are virtual grounds for the bridge. The summing node is held by the OTA (C_int = 50 pF, 11 to 14 MHz in the integrator loop, so about 1/(2 pi GBW C_int), 340 to 520 Ohm over the corners), and the reference node by a two-stage vcm follower. Both take their currents from a cascoded constant-gm bias, so these impedances move by less than 1% over the supply range. The chop clock's last stage runs from its own rail (chop_supply, a shunt regulator near 1.0 V at typical), because the chopper switches' gate tunnelling current flows into the summing node and grew fivefold from 1.08 to 1.32 V when the gates swung to the supply (doc/failures.rst).
 
 ```
            drive_p/drive_n (f_b)                     chop/chop_b (f_b, +90 deg)
@@ -23,7 +23,8 @@ Both integrator inputs are virtual grounds for the bridge. The summing node is h
    +---| divider |<-------------------------------------|    vco    |       |
        +---------+ ---> fout (f_b)                      +-----------+       |
       bias: vbp, vbpc to the integrator and the vcm buffer; vcm buffer:
-      vcm to the integrator's reference input and the chopper; en to all --+
+      vcm to the integrator's reference input and the chopper; chop_supply:
+      vchop to the divider's chop drivers; en to all ----------------------+
 ```
 
 ## Results
@@ -131,7 +132,7 @@ On a fresh machine of this kind (ngspice, the IHP kit under /opt/pdk and signoff
     make loop     # simulate the locked loop at the typical corner
     make test     # the measurement tests, then signoff run on every configuration
 
-`make layout` draws the chopper, the OTA, the vcm buffer and the bias into build/layout (doc/layout.rst), and `make test` does so before signoff. `python3 tools/supply_diagnostics.py --corner typ` runs the supply bench with one part at a time made ideal (diagnostics only, doc/supply_diagnostics.md). `make sim BENCH=ota_ac CORNER=slow` runs any one bench at one corner, and `make sim BENCH=ron` the on-resistance fixtures, which no row uses. `bash .ci/run` is what CI runs.
+`make layout` draws the chopper, the OTA, the vcm buffer and the bias into build/layout (doc/layout.rst), and `make test` does so before signoff. `make supply-diagnostics` runs the loop open, with an ideal clock in place of the VCO (tools/open_loop.sp), and finds the lock at 1.08 and 1.32 V with one mechanism at a time taken out, at typ and at the fast corner (diagnostics only, doc/supply_diagnostics.md). `make sim BENCH=ota_ac CORNER=slow` runs any one bench at one corner, and `make sim BENCH=ron` the on-resistance fixtures, which no row uses. `bash .ci/run` is what CI runs.
 
 `make crossed` runs each block's shortest bench once at four crossed corners, which the specification's ranges allow and the three locked corners leave out: the fast corner at 1.08 V (ff_low), the slow corner at 1.32 V (ss_high), the slow corner with the passives at wcs (ss_wcs) and the fast corner with the passives at bcs (ff_bcs). Each moves one thing away from a locked corner, so a block that stops working there has one cause to look at. The crossings and benches are in signoff/crossed/crossed_corners.toml, outside signoff/*.toml, so CI never runs them. The target runs two simulations at a time (about 70 CPU minutes, 40 minutes of wall time on a shared machine), then tools/crossed_table.py writes doc/crossed_corners.md from the logs in build/crossed. It exits non-zero when a check fails or did not run, and writes the table either way.
 
