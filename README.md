@@ -39,7 +39,7 @@ Every figure below is from the schematic with estimated wire loads; nothing in t
 | ota_gain, OTA DC gain at the corner's own lock voltage | at least 60 dB | 75.1 dB | 78.1 dB | 60.5 dB | met |
 | ota_pm, phase margin of the integrator loop | at least 55 deg | 71.4 deg | 64.8 deg | 63.0 deg | met |
 | bias_startup, reference current 20 us after the ramp | 95 to 105 % | 99.5 % | 98.5 % | 100.0 % | met |
-| supply_sensitivity | at most 0.5 C/V | about 2.4 C/V | about 1.3 C/V | about 25 C/V | unmet, pending: no settled figure (see below) |
+| supply_sensitivity | at most 0.5 C/V | about 1.6 C/V | not settled | not settled | unmet after three attempts, pending (see below) |
 | lock_time, error 150 us after enable | at most 1 % | 7e-6 to 1.3e-3 % (outside CI) | not run | not run | pending: stopped in CI |
 | residual_error, after a three-point trim | at most 0.5 C | not run | not run | not run | pending: stopped in CI |
 | termination_ratio (project's row), 6R/5 over the larger input impedance | at least 100 | 196 | 136 | 216 | met |
@@ -47,7 +47,7 @@ Every figure below is from the schematic with estimated wire loads; nothing in t
 | resolution, model_agreement | 5 mK, 0.5 % | | | | not built: the model comes later |
 | logic and flow rows | | | | | not built: the test logic comes later |
 
-The supply bench in the CI run gave no settled figure at any corner: at typ the 1.08 V run still drifted (505205, 505200, 505188 Hz in its three windows), at slow its period scattered too much for the 0.003 % limit, and at fast its estimate stage lost a measure. The figures above are read from the last period of each of its two runs (505.19 and 504.29 kHz at typ, 816.31 and 815.35 kHz at slow, 308.89 and 304.50 kHz at fast), so they are not settled figures, and the fast one may still hold part of the 1.08 V run's settling.
+The supply row is unmet after three recorded attempts (doc/failures.rst). The largest mechanism was the chopper switches' gate tunnelling current, which flows into the summing node and grew fivefold from 1.08 to 1.32 V while the chop gates swung to the supply. With the chop drivers on their own rail, the supply bench at typ gives about 1.6 C/V (504.568 kHz at 1.08 V, settled, and 503.96 kHz at 1.32 V, extrapolated from windows that failed the 0.003 % settling check; signoff sim on the schematic outside CI). The open-loop diagnostics (`make supply-diagnostics`, doc/supply_diagnostics.md) give 1.6 C/V at typ, 1.6 C/V at slow and 0.33 C/V at fast, against 2.5, 0.87 and 21.5 C/V before the rail. What is left comes from the difference between the summing and reference nodes' transients after each chop edge. The supply bench has not settled at slow and fast (at fast its 1.08 V estimate stage started from a wrong estimate).
 
 Other figures, not rows of the specification:
 
