@@ -18,8 +18,8 @@ xrsum sum vcm 0 rsil w=0.5u l=4664u b=0
 XUP dup vbp vdd vdd sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 VUNIT dup dupm 0
 XUPD dupm dupm 0 0 sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* vbp's line to its loads; vbn stays inside the bias, whose extraction holds its wiring
 XWP vbp 0 cparasitic c=50f
-XWN vbn 0 cparasitic c=50f
 VCLK clk_src 0 PULSE(0 {vdd} 0 20n 20n 980n 2u)
 RCLK clk_src clk 1k
 XCHOP chop clk vdd 0 sg13g2_inv_1

@@ -16,6 +16,10 @@ XDIV vdd vss clk en drive_p drive_n chop chop_b fout divider
 XDECAP vss vdd vss vss sg13_lv_nmos w=50u l=10u ng=5 m=4 ad=8.5p as=8.5p pd=70u ps=70u
 
 * estimated wiring between blocks
+* Only wires that run between blocks are estimated here, since no cell's
+* layout holds them. The drawn blocks (bias, vcm buffer, OTA, chopper) are
+* simulated from their extraction, which brings their inner wiring, so vbn
+* and the bias's own stretch of vbp get no estimate.
 XW1 sum vss cparasitic c=15f
 * bridge outputs to the chopper, about 100 um each
 XW10 bridge_p vss cparasitic c=15f
@@ -25,9 +29,6 @@ XW4 vhold vss cparasitic c=10f
 XW5 vctrl vss cparasitic c=10f
 XW6 clk vss cparasitic c=15f
 XW7 vbp vss cparasitic c=20f
-* vbp and vbn inside the bias block
-XWBP vbp vss cparasitic c=5f
-XWBN vbn vss cparasitic c=5f
 * vcm: the bias-to-integrator line and the chopper's reference wire, 35 fF in all
 XW8 vcm vss cparasitic c=35f
 XW9 en vss cparasitic c=30f

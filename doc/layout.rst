@@ -240,8 +240,9 @@ as two transistors, as in the vcm buffer. The block is 320.0 by 102.3 um
 (32,740 um2).
 
 The two 5 fF ``cparasitic`` wire loads that sat in the bias subcircuit (on
-``vbp`` and ``vbn``) were moved unchanged to the top level in
-circuits/wien_fll.spice, because LVS refuses ideal elements in a drawn cell.
+``vbp`` and ``vbn``) went to the top level when the bias was drawn, because
+LVS refuses ideal elements in a drawn cell. They are gone now that the loop
+simulates the extracted bias, which holds that wiring.
 
 Results of the three blocks
 ---------------------------
@@ -293,13 +294,150 @@ core current (the voltage on XRC) 20 us after the ramp with its value at
 190 to 200 us. The unit current is 0.77 uA at typical, 0.68 uA at the slow
 corner and 0.96 uA at the fast corner.
 
-Using the extracted chopper in the loop
----------------------------------------
+The drawn core in the loop
+--------------------------
 
-The loop benches still simulate the schematic. In signoff/wien_fll.toml
-(kind models) a ``[[cell]]`` entry for ``chopper`` with
-``layout = "build/layout/chopper.gds"`` would make every bench simulate
-Magic's extraction in its place, and ``make test`` already builds the layout
-before signoff runs. Note that the extraction lists every finger as its own
-device (192 transistors in place of 4), which will slow the whole-loop
-transient.
+signoff/wien_fll.toml gives the chopper, the OTA, the vcm buffer and the bias
+a ``[[cell]]`` entry with their layout, so every bench of the loop
+configuration simulates these four blocks from their layout and only the
+other blocks from their schematics. The netlist is Magic's extraction with
+capacitance only, as ``signoff extract`` writes it for the block's own
+configuration, with its parallel fingers merged by tools/merge_fingers.py.
+``make netlists`` runs both steps after ``make layout`` and writes
+build/merged/CELL.spice, which each entry names as its ``extracted``.
+signoff checks that such a netlist matches the schematic and holds at least
+half of Magic's wiring capacitance. The merged netlists hold all of it,
+because the script only touches transistors: fingers of one model and size
+that share gate, bulk and diffusion nets become one device with ``ng``
+fingers, the summed width and the summed junction areas and perimeters, and
+fingers with all four terminals on one net (the shorted dummies) are left
+out. The estimated wire loads inside the bias (5 fF each on ``vbp`` and
+``vbn``) were removed from circuits/wien_fll.spice, and the startup bench's
+50 fF on ``vbn`` with them. The loads on the wires between blocks stay.
+
+Magic writes every finger as a transistor of its own:
+
+============ =================== =================== ===================
+Cell         Magic, MOS / rppd   merged, MOS / rppd  schematic, MOS / rppd
+============ =================== =================== ===================
+chopper      192 / 0             4 / 0               4 / 0
+ota          109 / 1             13 / 1              13 / 1
+vcm_buffer   58 / 4              13 / 4              13 / 1
+bias         33 / 96             27 / 96             27 / 3
+============ =================== =================== ===================
+
+The rppd segments stay as drawn. They are in series, and one resistor in
+their place would lose the contact resistance at every joint.
+
+Cost
+~~~~
+
+To find which block costs what, we ran the loop deck for 10 us from its
+generic start with one netlist changed at a time (the deck that
+``signoff sim ... loop`` writes, with its options, cut to one transient):
+
+================================ ============ ===============
+Netlist                          CPU          against schematic
+================================ ============ ===============
+every block from its schematic   88.8 s       1.00
+Magic's chopper                  164.5 s      1.85
+Magic's OTA                      104.3 s      1.17
+Magic's vcm buffer               98.6 s       1.11
+Magic's bias                     112.0 s      1.26
+all four from Magic              227.7 s      2.56
+all four merged                  106.4 s      1.20
+================================ ============ ===============
+
+Every variant took 53,000 to 54,000 Newton iterations, so the extra time is
+device evaluation. The chopper's 188 extra transistors switch at every edge
+and cost the most. What the merged netlists still cost is mostly the bias's
+rppd segments. The whole loop bench at typ
+(``signoff sim signoff/wien_fll.toml loop --corner typ``) took:
+
+================================ ============ ============ ===============
+Netlist                          CPU          simulated    CPU per us
+================================ ============ ============ ===============
+schematic (``--schematic``)      415 s        58.5 us      7.1 s
+all four from Magic              1381 s       62.4 us      22.1 s
+all four merged                  585 s        63.8 us      9.2 s
+================================ ============ ============ ===============
+
+These ran with four to seven other single-thread jobs on the eight cores.
+
+Magic's form and the merged form
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two forms are not the same circuit to the kit's model. Its PSP card sets
+the outer fringe capacitance per width to ``cfrw = 2e-16/ng`` for the NMOS
+(``1e-16/ng`` for the PMOS), so a finger written as a device of its own
+carries its whole fringe, while the same finger inside a device of 48
+carries a 48th of it. An AC run of one chopper switch in both forms gives
+250 against 175 fF of gate capacitance at 0 V on the gate and 383 against
+308 fF at 1.2 V, so Magic's form adds 75 fF a switch and 150 fF to each of
+``chop`` and ``chop_b``. The on resistance is the same. In the loop at typ:
+
+================================ ============ ============ ============
+Figure (loop bench, typ)         schematic    Magic        merged
+================================ ============ ============ ============
+f_drive_khz                      504.85       505.12       504.86
+power_uw                         60.40        59.56        59.33
+vctrl_mean, V                    0.5519       0.5521       0.5519
+skew_ps, drive to chop           122          110          76
+ripple_vint_mv                   53.1         51.0         40.2
+================================ ============ ============ ============
+
+The heavier chop lines in Magic's form move the drive-to-chop skew and the
+lock by 0.05 % (about 0.17 C). The merged form is what the kit's model gives
+a PCell of ``ng`` fingers, as in the schematic. Which of the two is closer to
+silicon was not checked.
+
+Figures at typ
+~~~~~~~~~~~~~~
+
+Each bench ran once at typ on the merged netlists, as
+``signoff sim signoff/wien_fll.toml BENCH --corner typ``:
+
+=============================== ================ ================ =========
+Figure                          schematic (CI)   extracted core   CPU
+=============================== ================ ================ =========
+loop: f_drive_khz               504.85 kHz       504.86 kHz       585 s
+loop: power_uw                  60.4 uW          59.3 uW
+ota_ac: gain_db                 75.1 dB          75.1 dB          205 s
+ota_ac: pm_deg                  71.4 deg         50.5 deg
+ota_ac: pm_min_deg              not tabled       33.1 deg
+ota_ac: ugf_khz                 11.5 MHz         11.8 MHz
+zterm: ratio_min                196              195.7            13 s
+zterm: zsum, 1.08 / 1.32 V      383.9 / 382.7    385.2 / 384.1
+zterm: zref, 1.08 / 1.32 V      348.5 / 346.9    368.9 / 367.0
+zterm: sens_c_per_v             0.017 C/V        0.020 C/V
+startup: iref_pct               99.5 %           99.5 %           68 s
+startup: vcm_v                  0.263 V          0.261 V
+=============================== ================ ================ =========
+
+The phase margin is the one figure that breaks. With the extracted OTA the
+integrator loop has 50.5 deg at 27 C, 56.0 deg at -40 C and 33.1 deg at
+125 C (ota_ac's three lock voltages), against the 55 deg of the ota_pm row.
+We ran the bench's deck at 27 C again with only the OTA's netlist changed
+(diagnostics only):
+
+====================================================== ==========
+OTA netlist                                            pm_deg
+====================================================== ==========
+merged, as in the loop                                 50.5
+Magic's, unmerged                                      48.4
+schematic (the other blocks still extracted)           69.1
+merged, no wiring capacitance at all                   73.7
+merged, no wiring capacitance on ``n1``                75.0
+merged, without the 39 fF between ``n1`` and ``mir1``  56.2
+merged, without the 24 fF between ``n1`` and ``inn``   52.0
+merged, no wiring capacitance on ``out``               51.4
+merged, no wiring capacitance on ``cz`` and ``mc4``    50.8
+====================================================== ==========
+
+The first stage's output ``n1`` carries 97 fF of wiring. Its Metal2 tracks
+run beside ``mir1`` across the block in the channels of the NMOS row and of
+both pair rows, next to ``inn`` in the pair rows, and its Metal3 trunk at the
+left edge lies between those of ``mir1`` and ``tail``. ``n1`` is the
+high-impedance node of the cascode-compensated OTA, so that capacitance
+lowers its pole. The OTA's layout needs a shorter ``n1`` route, away from
+``mir1`` and ``inn``. No size was changed.

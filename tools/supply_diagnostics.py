@@ -82,7 +82,8 @@ def project_copy(name, folder):
 def run(name, corner, folder):
     copy = folder / name
     project_copy(name, copy)
-    result = subprocess.run(["signoff", "sim", "signoff/wien_fll.toml", "supply", "--corner", corner],
+    # The copy holds no built layout, so the drawn blocks run from their schematics.
+    result = subprocess.run(["signoff", "sim", "signoff/wien_fll.toml", "supply", "--corner", corner, "--schematic"],
                             cwd=copy, capture_output=True, text=True)
     post = copy / "build" / "signoff" / "wien_fll.sim.supply" / "spec" / "supply" / corner / "post.log"
     try:

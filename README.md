@@ -28,43 +28,45 @@ Both integrator inputs are virtual grounds for the bridge. The summing node is h
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads; nothing in the loop is extracted yet, and no figure comes from the model, which does not exist yet. The row figures are from the CI run on a clean clone of the commit "OTA bench compares the output with the lock voltage ..." (`bash .ci/run`, which calls `signoff run` on every configuration in signoff/; 35 minutes on 8 cores, SIGNOFF OPEN), whose run times are tabled below. Figures marked "outside CI" come from `signoff sim signoff/wien_fll.toml BENCH --corner CORNER` on the same circuit.
+The chopper, the OTA, the vcm buffer and the bias are simulated from their extracted layouts in every bench of the loop configuration (doc/layout.rst), the other blocks from their schematics. Figures marked "extracted" come from one run at typ on that extracted core, `signoff sim signoff/wien_fll.toml BENCH --corner typ` with BENCH loop, ota_ac, zterm or startup. Every other figure is still from the schematic with estimated wire loads: the row figures from the CI run on a clean clone of the commit "OTA bench compares the output with the lock voltage ..." (`bash .ci/run`, which calls `signoff run` on every configuration in signoff/; 35 minutes on 8 cores, SIGNOFF OPEN), whose run times are tabled below, and those marked "outside CI" from `signoff sim signoff/wien_fll.toml BENCH --corner CORNER` on the same circuit. The slow and fast corners and the supply, lock and trim benches have not been rerun on the extracted core. No figure comes from the model, which does not exist yet.
 
 | Row | Limit | typ | slow | fast | State |
 |---|---|---|---|---|---|
-| f_lock_typ, locked bridge-drive frequency | 450 to 550 kHz at typ | 504.85 kHz | | | met |
-| f_lock, the same at every corner | 250 to 1000 kHz | 504.85 kHz | 816.32 kHz | 304.50 kHz | met |
-| power, supply power of the locked loop | at most 80 uW at typ | 60.4 uW | (50.7 uW) | (96.3 uW) | met |
-| ota_gain, OTA DC gain at the corner's own lock voltage | at least 60 dB | 75.1 dB | 78.1 dB | 60.5 dB | met |
-| ota_pm, phase margin of the integrator loop | at least 55 deg | 71.4 deg | 64.8 deg | 63.0 deg | met |
-| bias_startup, reference current 20 us after the ramp | 95 to 105 % | 99.5 % | 98.5 % | 100.0 % | met |
+| f_lock_typ, locked bridge-drive frequency | 450 to 550 kHz at typ | 504.86 kHz (extracted) | | | met |
+| f_lock, the same at every corner | 250 to 1000 kHz | 504.86 kHz (extracted) | 816.32 kHz | 304.50 kHz | met |
+| power, supply power of the locked loop | at most 80 uW at typ | 59.3 uW (extracted) | (50.7 uW) | (96.3 uW) | met |
+| ota_gain, OTA DC gain at the corner's own lock voltage | at least 60 dB | 75.1 dB (extracted) | 78.1 dB | 60.5 dB | met |
+| ota_pm, phase margin of the integrator loop | at least 55 deg | 50.5 deg (extracted; 71.4 deg on the schematic) | 64.8 deg | 63.0 deg | unmet at typ on the extracted OTA, pending (see below) |
+| bias_startup, reference current 20 us after the ramp | 95 to 105 % | 99.5 % (extracted) | 98.5 % | 100.0 % | met |
 | supply_sensitivity | at most 0.5 C/V | about 2.4 C/V | about 1.3 C/V | about 25 C/V | unmet, pending: no settled figure (see below) |
 | lock_time, error 150 us after enable | at most 1 % | 7e-6 to 1.3e-3 % (outside CI) | not run | not run | pending: stopped in CI |
 | residual_error, after a three-point trim | at most 0.5 C | not run | not run | not run | pending: stopped in CI |
-| termination_ratio (project's row), 6R/5 over the larger input impedance | at least 100 | 196 | 136 | 216 | met |
-| termination_supply (project's row), the impedance's change over the supply | at most 0.1 C/V | 0.017 C/V | 0.039 C/V | 0.029 C/V | met |
+| termination_ratio (project's row), 6R/5 over the larger input impedance | at least 100 | 196 (extracted) | 136 | 216 | met |
+| termination_supply (project's row), the impedance's change over the supply | at most 0.1 C/V | 0.020 C/V (extracted) | 0.039 C/V | 0.029 C/V | met |
 | resolution, model_agreement | 5 mK, 0.5 % | | | | not built: the model comes later |
 | logic and flow rows | | | | | not built: the test logic comes later |
 
 The supply bench in the CI run gave no settled figure at any corner: at typ the 1.08 V run still drifted (505205, 505200, 505188 Hz in its three windows), at slow its period scattered too much for the 0.003 % limit, and at fast its estimate stage lost a measure. The figures above are read from the last period of each of its two runs (505.19 and 504.29 kHz at typ, 816.31 and 815.35 kHz at slow, 308.89 and 304.50 kHz at fast), so they are not settled figures, and the fast one may still hold part of the 1.08 V run's settling.
 
+With the extracted OTA the integrator loop's phase margin at typ fell from 71.4 to 50.5 deg (56.0 deg at -40 C and 33.1 deg at 125 C, the bench's other two lock voltages), so ota_pm is missed. The cause is the wiring on the first stage's output n1 (97 fF, of which 39 fF to mir1 and 24 fF to inn): the same deck without the wiring capacitance on n1 gives 75.0 deg. The OTA's layout has to route n1 shorter and away from those nets. The diagnostic runs are in doc/layout.rst.
+
 Other figures, not rows of the specification:
 
 | Figure | typ | slow | fast | Run |
 |---|---|---|---|---|
-| impedance at the summing node at f_b, 1.08 / 1.32 V | 383.9 / 382.7 Ohm | 338.0 / 336.8 Ohm | 520.6 / 516.6 Ohm | zterm, CI |
-| impedance at the reference node at f_b, 1.08 / 1.32 V | 348.5 / 346.9 Ohm | 377.4 / 374.9 Ohm | 505.6 / 502.4 Ohm | zterm, CI |
+| impedance at the summing node at f_b, 1.08 / 1.32 V | 385.2 / 384.1 Ohm (extracted) | 338.0 / 336.8 Ohm | 520.6 / 516.6 Ohm | zterm: typ extracted, others CI |
+| impedance at the reference node at f_b, 1.08 / 1.32 V | 368.9 / 367.0 Ohm (extracted) | 377.4 / 374.9 Ohm | 505.6 / 502.4 Ohm | zterm: typ extracted, others CI |
 | limit, 1/100 of the bridge's 6R/5 | 754 Ohm | 514 Ohm | 1123 Ohm | zterm |
-| change over the supply range, sum / ref (limit 1.3 %, 0.8 % at slow) | -0.32 / -0.47 % | -0.35 / -0.66 % | -0.77 / -0.63 % | zterm, CI |
-| OTA lock voltage at -40 C, the corner, 125 C | 0.659, 0.553, 0.427 V | 0.760, 0.760, 0.460 V | 0.637, 0.420, 0.420 V | ota_ac, CI |
-| OTA gain at the lock voltage at -40 and 125 C | 77.8, 65.8 dB | 78.1, 70.1 dB | 77.7, 60.5 dB | ota_ac, CI |
-| unity-gain frequency of the integrator loop | 11.5 MHz | 14.1 MHz | 10.7 MHz | ota_ac, CI |
-| locked control voltage | 0.552 V | 0.756 V | 0.415 V | loop, CI |
-| ripple at the VCO input, peak to peak | 22.5 mV | 28.1 mV | 24.2 mV | loop, CI |
-| ripple at the integrator output, peak to peak | 53.1 mV | 48.5 mV | 57.8 mV | loop, CI |
-| drive-to-chop skew against a quarter bridge period | 112 ps | 42 ps | 891 ps | loop, CI |
-| settling correction of the loop figure (limit 0.006 %) | 7e-5 % | 0.0019 % | 0.0005 % | loop, CI |
-| vcm | 0.263 V | 0.272 V | 0.263 V | startup, CI |
+| change over the supply range, sum / ref (limit 1.3 %, 0.8 % at slow) | -0.28 / -0.50 % (extracted) | -0.35 / -0.66 % | -0.77 / -0.63 % | zterm: typ extracted, others CI |
+| OTA lock voltage at -40 C, the corner, 125 C | 0.659, 0.553, 0.427 V (extracted) | 0.760, 0.760, 0.460 V | 0.637, 0.420, 0.420 V | ota_ac: typ extracted, others CI |
+| OTA gain at the lock voltage at -40 and 125 C | 77.8, 65.8 dB (extracted) | 78.1, 70.1 dB | 77.7, 60.5 dB | ota_ac: typ extracted, others CI |
+| unity-gain frequency of the integrator loop | 11.8 MHz (extracted) | 14.1 MHz | 10.7 MHz | ota_ac: typ extracted, others CI |
+| locked control voltage | 0.552 V (extracted) | 0.756 V | 0.415 V | loop: typ extracted, others CI |
+| ripple at the VCO input, peak to peak | 22.4 mV (extracted) | 28.1 mV | 24.2 mV | loop: typ extracted, others CI |
+| ripple at the integrator output, peak to peak | 40.2 mV (extracted) | 48.5 mV | 57.8 mV | loop: typ extracted, others CI |
+| drive-to-chop skew against a quarter bridge period | 76 ps (extracted) | 42 ps | 891 ps | loop: typ extracted, others CI |
+| settling correction of the loop figure (limit 0.006 %) | 0.0007 % (extracted) | 0.0019 % | 0.0005 % | loop: typ extracted, others CI |
+| vcm | 0.261 V (extracted) | 0.272 V | 0.263 V | startup: typ extracted, others CI |
 | chopper switch, share of a bridge resistor (extracted) | 0.0099 % | 0.0298 % | 0.0055 % | signoff run signoff/chopper.toml |
 
 The lock estimate of benches/lock_estimate.sp (the bridge's phase zero times 1.067, and the VCO's tuning) gave 0.553 V at typ against 0.5536 V in the locked loop. The OTA's gain at the fast corner's hot end (60.5 dB at 0.42 V) is the thinnest margin of the rows; the 80 dB design target is not met there.
@@ -78,6 +80,8 @@ The near-lock benches find their own lock. A coarse run of 20 us from a generic 
 ## Simulation time
 
 A microsecond of the whole loop costs 4 to 10 s of CPU alone (6.2 at typ, 10.3 at slow, 4.3 at fast, loop bench, measured on the circuit before the integrator change; the new integrator was not timed alone) with the options that run it to the end (gear, reltol 2e-4, chgtol 1e-16, and `klu` in every transient deck), and the near-lock decks tighten reltol to 1e-4 for their windows. The VCO's ramps take about 70% of the timepoints (doc/failures.rst). CI runs eight or more single-thread jobs at once, which about doubles each run's time. So the lock bench (nine runs of 157 us from en, 18 to 26 CPU minutes each alone) and the trim bench (seven settled runs a sample, about 50 CPU minutes a sample at typ, nine samples) do not fit CI's budget. Both run in CI with a 3-minute limit and stay on the pending list. The lock bench ran outside CI at typ (`signoff sim signoff/wien_fll.toml lock --corner typ`, schematic): 6.8e-6 % at -40 C, 7.4e-5 % at 27 C (2.9e-4 % after a test-mode exit) and 1.3e-3 % at 125 C against the 1 % row, released 24 to 31 us after en.
+
+The extracted core costs about 30% more. The loop bench at typ took 585 s of CPU for 63.8 us on the extracted core (9.2 s per us) against 415 s for 58.5 us (7.1 s per us) in a schematic run made beside it with `--schematic`, both with four to seven other single-thread jobs on the machine. Magic's own netlists keep every finger as a transistor (192 in the chopper alone) and took 1381 s for 62.4 us (22.1 s per us), so the loop simulates them with their parallel fingers merged (`make netlists`, doc/layout.rst). What the merged core still adds is mostly the bias's 96 resistor segments.
 
 `python3 tools/cpu_table.py` prints the time of every run of the last signoff run of the loop configuration, with the total. The times of the CI run on a clean clone, the wall time of each single-thread run:
 
@@ -122,7 +126,7 @@ The lock and trim runs show 0 s because they were stopped at their 3-minute limi
 
 ## Sign-off
 
-The project needs the `signoff` tool (installed on the build machines at /opt/signoff). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The rows of the specification are copied unchanged from the locked limits into `signoff/wien_fll.limits.toml`. signoff/wien_fll.toml adds two rows of the project's own on the zterm bench (termination_ratio, termination_supply). Each drawn block has a configuration of kind analog (signoff/chopper.toml, ota.toml, vcm_buffer.toml, bias.toml) with DRC, LVS and one row on the extracted block.
+The project needs the `signoff` tool (installed on the build machines at /opt/signoff). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The rows of the specification are copied unchanged from the locked limits into `signoff/wien_fll.limits.toml`. signoff/wien_fll.toml adds two rows of the project's own on the zterm bench (termination_ratio, termination_supply). Each drawn block has a configuration of kind analog (signoff/chopper.toml, ota.toml, vcm_buffer.toml, bias.toml) with DRC, LVS and one row on the extracted block, and signoff/wien_fll.toml simulates the same four blocks from their extraction.
 
 ## Getting started
 
@@ -131,7 +135,7 @@ On a fresh machine of this kind (ngspice, the IHP kit under /opt/pdk and signoff
     make loop     # simulate the locked loop at the typical corner
     make test     # the measurement tests, then signoff run on every configuration
 
-`make layout` draws the chopper, the OTA, the vcm buffer and the bias into build/layout (doc/layout.rst), and `make test` does so before signoff. `python3 tools/supply_diagnostics.py --corner typ` runs the supply bench with one part at a time made ideal (diagnostics only, doc/supply_diagnostics.md). `make sim BENCH=ota_ac CORNER=slow` runs any one bench at one corner, and `make sim BENCH=ron` the on-resistance fixtures, which no row uses. `bash .ci/run` is what CI runs.
+`make layout` draws the chopper, the OTA, the vcm buffer and the bias into build/layout (doc/layout.rst), and `make netlists` extracts them and merges their parallel fingers into build/merged, which the loop configuration simulates. `make test`, `make loop` and `make sim` do both before they simulate. `python3 tools/supply_diagnostics.py --corner typ` runs the supply bench on the schematic with one part at a time made ideal (diagnostics only, doc/supply_diagnostics.md). `make sim BENCH=ota_ac CORNER=slow` runs any one bench at one corner, and `make sim BENCH=ron` the on-resistance fixtures, which no row uses. `bash .ci/run` is what CI runs.
 
 ## Layout of the repository
 
@@ -143,5 +147,5 @@ On a fresh machine of this kind (ngspice, the IHP kit under /opt/pdk and signoff
 | tests/ | pytest tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configurations (the loop, and each drawn block), the locked limits and the pending list |
 | layout/ | the klayout.db script that draws the chopper, OTA, vcm buffer and bias from the kit's PCells (`make layout`), and its picture script |
-| tools/ | the CPU table of a sign-off run, and the supply diagnostics |
+| tools/ | the CPU table of a sign-off run, the supply diagnostics, and the finger merger for the extracted netlists |
 | doc/ | design review, design failures, layout, supply diagnostics |
