@@ -42,10 +42,11 @@ XM6 out n1 vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=2.0p as=2.4p pd=14u ps=17u
 XM7 out vbp vdd vdd sg13_lv_pmos w=112u l=8u ng=14 ad=19p as=22p pd=130u ps=150u
 
 * compensation
-* 2.4 pF from the output into the cascode source mc4 (indirect, or cascode,
+* 2.9 pF from the output into the cascode source mc4 (indirect, or cascode,
 * compensation) with 2 kOhm in series. Plain Miller compensation into n1
-* gave 26 deg at 7 MHz. This gives 63 to 71 deg at 10.7 to 14.1 MHz in the
-* integrator loop.
-XCC cz out cap_cmim w=40u l=40u
+* gave 26 deg at 7 MHz. At 40 by 40 um the drawn OTA kept only 58 deg at
+* 125 C (typ and slow). At 44 by 44 um it keeps 69 deg there and 56 deg at
+* ff with bcs passives, for 1.6 dB less loop gain at the bridge frequency.
+XCC cz out cap_cmim w=44u l=44u
 XRZ mc4 cz vss rppd w=0.5u l=4u b=0
 .ends ota

@@ -456,8 +456,49 @@ at the fast corner, on the extracted cell and on the schematic alike. A
 60 dB bound there is missed at the fast corner by 0.5 dB. This is the
 schematic's gain at that output level and not a layout effect, and the
 sizes were not changed, so the OTA's row in signoff/ota.toml is its
-unity-gain frequency (22.5 MHz or more against 14 MHz). The loop's own gain
-row, ``ota_gain`` in signoff/wien_fll.limits.toml, is measured at the lock point.
+unity-gain frequency (37.5 MHz or more against 14 MHz, 22.5 MHz before
+``n1`` was rerouted). The loop's own gain row, ``ota_gain`` in
+signoff/wien_fll.limits.toml, is measured at the lock point.
+
+OTA phase margin lost to the wiring on n1
+-----------------------------------------
+Once the loop simulated the drawn OTA, the integrator loop's phase margin at
+typ fell from 71.4 deg (schematic) to 50.5 deg, with 33.1 deg at 125 C, and
+the ota_pm row failed. The first stage's output ``n1`` carried 97 fF of
+wiring, 39 fF of it to ``mir1`` and 24 fF to ``inn``, because its Metal2
+tracks ran between theirs in every channel and its trunk lay beside the
+``mir1`` trunk. ``n1`` is the OTA's high-impedance node, and the same deck
+without the wiring on ``n1`` gave 75.0 deg.
+
+``n1`` now takes the track nearest the devices in each channel, stops at its
+last terminal, and has a free slot and a ``vss`` track between it and every
+other track. Its trunk is the outermost one. That leaves 39 fF on ``n1``,
+0.7 fF of it to ``mir1`` and 1.6 fF to ``inn`` (doc/layout.rst). The layout
+alone brought the margin at 125 C only to 58.3 deg at typ and 58.9 deg at
+slow, so XCC was also grown from 40 to 44 um a side (about 2.4 to 2.9 pF).
+The larger capacitor costs 1.6 dB of loop gain at the bridge frequency and
+no power. Both states ran on the extracted core with
+``signoff sim signoff/wien_fll.toml ota_ac --corner C`` (and ``zterm``):
+
+=============================== ====================== ======================
+Figure                          first drawing          rerouted, 44 um XCC
+=============================== ====================== ======================
+pm_deg, typ / slow / fast       50.5 / 41.5 / 37.4     82.6 / 75.4 / 75.4
+pm_min_deg, typ / slow / fast   33.1 / 37.1 / 37.4     69.8 / 69.3 / 75.4
+gain_min_db, typ / slow / fast  65.8 / 70.1 / 60.5     65.8 / 70.1 / 60.5
+zterm ratio_min, typ            195.7                  163.9
+=============================== ====================== ======================
+
+The first drawing's slow and fast figures came later, from the same
+commands on a copy of that commit. The gain is the schematic's, which
+neither change moves. At ff with bcs passives, 1.32 V and 125 C, which is no
+corner of the specification, the deck with the fast corner's lock voltage
+gives 55.9 deg (18.7 deg for the first drawing, diagnostics only).
+
+With the fault tests/faults/miller_tenth.patch (XCC at a tenth of its area,
+13.9 um a side) the margin falls to -23.4 to -16.8 deg over the three
+corners, so the fault is still caught (the planted run of
+``signoff run signoff/wien_fll.toml --only faults``, 890 s).
 
 Lumped loads in the bias start-up bench
 ---------------------------------------

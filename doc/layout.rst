@@ -142,6 +142,13 @@ own well. A ring of ptap1 around the whole block is tied to the ground trunk.
 Every port is labelled on Metal2 (pin 10/2, text 10/25) on its lowest track,
 near the left edge.
 
+A track runs from its trunk (or the left edge) to the row's right end, unless
+its net is listed under ``trimmed``, in which case it stops at the net's last
+terminal. An empty name in a row's track list or in the trunk list leaves
+that slot free, which puts 1.18 um in place of 0.38 um between the two
+neighbouring tracks. A track of a net with no terminal in the row, such as a
+ground track drawn as a shield, is joined to its trunk like any other.
+
 Note that the kit's pmos PCell draws its Metal1 stripes and its first finger
 twice, so ``shapes_of`` drops repeated boxes before the stripes are counted.
 
@@ -171,12 +178,30 @@ and drain on ``tail``, which is also the pair's bulk, so LVS drops them as
 shorted devices. The pair's well is on ``tail`` and is separate from the
 ``vdd`` well of the other PMOS, each row with its own ntap.
 
+The first stage's output ``n1`` is the node whose wiring matters most (see
+doc/failures.rst). Its track is the one nearest the devices in the NMOS row
+and in both pair rows, and it stops at the last ``n1`` terminal of the row
+(XM6's gate in the NMOS row, the rightmost XM2 unit in each pair row). Below
+it there is one free slot and then a ``vss`` track, so ``mir1``, ``tail`` and
+``inn`` run at least two slots away from it with ground in between. Its
+Metal3 trunk is the outermost one, with a free slot between it and the
+``vss`` trunk, and no other track crosses it. The channels, from the devices
+down:
+
+============ =======================================================
+Row          Tracks
+============ =======================================================
+NMOS         ``n1``, free, ``vss``, ``mc3``, ``mc4``, ``mir1``, ``vbnc``,
+             ``vb1``, ``out``, ``cz``
+pair, both   ``n1``, free, ``vss``, ``mir1``, ``tail``, ``inn``, ``inp``
+============ =======================================================
+
 XMC3 and XMC4 sit side by side in the same orientation, and so do XM3 and
 XM4. The cascode bias stack XMB (PMOS row) with XMBT and XMBB (NMOS row), the
 tail XM5 and its cascode XM5C, and the second stage XM6 and XM7 are drawn
 exactly at the schematic's sizes. The zero resistor XRZ is one rppd PCell
-(0.5u/4u), and XCC is one 40 by 40 um cmim with ``cz`` on its top plate. The
-block is 135.4 by 119.0 um (16,100 um2) over the tap ring.
+(0.5u/4u), and XCC is one 44 by 44 um cmim with ``cz`` on its top plate. The
+block is 136.2 by 127.0 um (17,290 um2) over the tap ring.
 
 VCM buffer
 ----------
@@ -258,12 +283,14 @@ all three corners. From an empty build folder, ``make layout`` took
     signoff run signoff/bias.toml
 
 took the wall times below (the vcm buffer's from a later run, after XRZ was
-folded into four segments). DRC is the kit's KLayout deck on one thread.
+folded into four segments, and the OTA's from the run after ``n1`` was
+rerouted and XCC grown, ``signoff run signoff/ota.toml -j 1``). DRC is the
+kit's KLayout deck on one thread.
 
 ============ ======= ======================= =============== ===========
 Cell         DRC     LVS                     wiring_fF       Wall time
 ============ ======= ======================= =============== ===========
-ota          clean   match, 16 nets          703.3 fF        14.1 s
+ota          clean   match, 16 nets          738.1 fF        22.8 s
 vcm_buffer   clean   match, 14 nets          293.3 fF        9.6 s
 bias         clean   match, 16 nets          1034.2 fF       118.7 s
 ============ ======= ======================= =============== ===========
@@ -273,7 +300,7 @@ The rows and their figures at the three corners:
 ============================ ========== =========== =========== =========== =======================
 Row (bench)                  Bound      typ         slow        fast        Deck
 ============================ ========== =========== =========== =========== =======================
-ota_ugf (ota_gain)           >= 14 MHz  29.18 MHz   33.91 MHz   22.47 MHz   benches/ota_gain.sp
+ota_ugf (ota_gain)           >= 14 MHz  45.22 MHz   51.79 MHz   37.50 MHz   benches/ota_gain.sp
 vcm_out (vcm_out)            0.25 to    0.263 V     0.272 V     0.264 V     benches/vcm_out.sp
                              0.35 V
 bias_startup (bias_startup)  95 to      99.6 %      97.0 %      100.0 %     benches/bias_startup.sp
@@ -283,7 +310,10 @@ bias_startup (bias_startup)  95 to      99.6 %      97.0 %      100.0 %     benc
 The OTA bench closes the loop at DC through a 1 MOhm, 1 F low-pass with a
 0.24 V source, so the output settles at 0.5 V with both inputs at 0.26 V and
 2 pF on the output. It takes its bias from the bias block's schematic. The
-14 MHz bound is the top of the integrator loop's crossover range. The same
+14 MHz bound is the top of the integrator loop's crossover range. The
+rerouted ``n1`` raised this figure from 29.18, 33.91 and 22.47 MHz in spite
+of the larger XCC, because the open-loop gain crosses 0 dB well above the
+integrator loop's crossover, where the pole at ``n1`` counts most. The same
 bench also prints the open-loop gain at 1 Hz: 73.1 dB at typical, 74.9 dB at
 the slow corner and 59.5 dB at the fast corner, so a 60 dB bound at a 0.5 V
 output is missed at the fast corner (see doc/failures.rst). The vcm buffer
@@ -395,7 +425,8 @@ Figures at typ
 ~~~~~~~~~~~~~~
 
 Each bench ran once at typ on the merged netlists, as
-``signoff sim signoff/wien_fll.toml BENCH --corner typ``:
+``signoff sim signoff/wien_fll.toml BENCH --corner typ``, with the OTA as
+first drawn (its later figures are under Figures on the extracted core):
 
 =============================== ================ ================ =========
 Figure                          schematic (CI)   extracted core   CPU
@@ -414,8 +445,8 @@ startup: iref_pct               99.5 %           99.5 %           68 s
 startup: vcm_v                  0.263 V          0.261 V
 =============================== ================ ================ =========
 
-The phase margin is the one figure that breaks. With the extracted OTA the
-integrator loop has 50.5 deg at 27 C, 56.0 deg at -40 C and 33.1 deg at
+The phase margin was the one figure that broke. With the OTA as first drawn
+the integrator loop had 50.5 deg at 27 C, 56.0 deg at -40 C and 33.1 deg at
 125 C (ota_ac's three lock voltages), against the 55 deg of the ota_pm row.
 We ran the bench's deck at 27 C again with only the OTA's netlist changed
 (diagnostics only):
@@ -434,10 +465,94 @@ merged, no wiring capacitance on ``out``               51.4
 merged, no wiring capacitance on ``cz`` and ``mc4``    50.8
 ====================================================== ==========
 
-The first stage's output ``n1`` carries 97 fF of wiring. Its Metal2 tracks
-run beside ``mir1`` across the block in the channels of the NMOS row and of
+The first stage's output ``n1`` carried 97 fF of wiring. Its Metal2 tracks
+ran beside ``mir1`` across the block in the channels of the NMOS row and of
 both pair rows, next to ``inn`` in the pair rows, and its Metal3 trunk at the
-left edge lies between those of ``mir1`` and ``tail``. ``n1`` is the
+left edge lay between those of ``mir1`` and ``tail``. ``n1`` is the
 high-impedance node of the cascode-compensated OTA, so that capacitance
-lowers its pole. The OTA's layout needs a shorter ``n1`` route, away from
-``mir1`` and ``inn``. No size was changed.
+lowers its pole.
+
+Rerouting n1
+~~~~~~~~~~~~
+
+``n1`` was then rerouted as described under OTA above. Magic's extraction
+(``make netlists``, build/merged/ota.spice) gives:
+
+==================== ============ ============
+Neighbour of ``n1``  first drawn  rerouted
+==================== ============ ============
+``mir1``             39.4 fF      0.7 fF
+``inn``              24.4 fF      1.6 fF
+``vss``              9.9 fF       20.5 fF
+``vbnc``             9.4 fF       0.6 fF
+``inp``              6.5 fF       8.1 fF
+``tail``             5.7 fF       6.5 fF
+total                96.9 fF      39.4 fF
+==================== ============ ============
+
+The ``inp`` and ``tail`` parts lie inside the pair's own units. The table
+holds the final drawing, with the 44 um XCC. To choose the drawing we ran
+the ota_ac deck at 125 C and typ (lock voltage 0.427 V), the worst point of
+the first drawing, with only the OTA's netlist changed, straight in ngspice
+(diagnostics only, not signoff runs):
+
+================================================================== ========== ==========
+OTA netlist                                                        ``n1``     pm_deg
+================================================================== ========== ==========
+``n1`` nearest the devices, a ``vss`` track next to it, trimmed     56.8 fF    55.1
+first line, without any wiring capacitance on ``n1``               (0 fF)     66.0
+a free slot between ``n1`` and the ``vss`` track                   39.1 fF    58.3
+the same with the NMOS row above the pair rows                     36.6 fF    56.8
+free slot, XRZ at 1 kOhm (l = 2 um)                                39.1 fF    59.4
+free slot, XCC 42 by 42 um                                         39.1 fF    64.1
+free slot, XCC 44 by 44 um                                         39.4 fF    69.8
+free slot, XM6 and XM7 1.5 times wider (9 uW more at 125 C)        39.1 fF    66.2
+================================================================== ========== ==========
+
+Two free slots in place of one saved only 2 fF more. Moving the NMOS row
+above the pair rows shortened the ``n1`` trunk but cost phase, so the rows
+kept their order. With the layout alone the full bench gave 69.2 deg at typ
+(first line of the table), and with the free slot 63.8 deg at fast and
+63.9 deg at slow, but only 58.3 and 58.9 deg at 125 C at typ and slow. So
+XCC was grown from 40 to 44 um a side (circuits/ota.spice), which costs no
+power and 1.6 dB of loop gain at the bridge frequency. A 42 um XCC already
+gave at least 64 deg over the three corners, but only 50.5 deg at ff with
+bcs passives, 1.32 V and 125 C (the same deck with the fast corner's lock
+voltage, 0.420 V, and the passive models changed, diagnostics only). There
+the 44 um XCC gives 55.9 deg, against 18.7 deg for the first drawing.
+
+Figures on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``n1`` rerouted and the 44 um XCC, ``make layout netlists`` and then
+``signoff sim signoff/wien_fll.toml BENCH --corner C`` gave, for C typ, slow
+and fast (extracted chopper, OTA, vcm buffer and bias):
+
+=============================== ============== ============== ==============
+Figure                          typ            slow           fast
+=============================== ============== ============== ==============
+ota_ac: pm_deg (the corner)     82.6 deg       75.4 deg       75.4 deg
+ota_ac: pm_min_deg              69.8 deg       69.3 deg       75.4 deg
+ota_ac: pm at -40 C, 125 C      86.1, 69.8     75.4, 69.3     89.9, 75.4
+ota_ac: ugf_khz                 10.31 MHz      12.81 MHz      9.71 MHz
+ota_ac: gain_db                 75.1 dB        78.1 dB        60.5 dB
+ota_ac: gain_min_db             65.8 dB        70.1 dB        60.5 dB
+ota_ac: power_uw                27.4 uW        21.7 uW        37.1 uW
+ota_ac wall time                195 s          289 s          209 s
+zterm: ratio_min                163.9          126.4          189.6
+zterm: zsum, 1.08 / 1.32 V      459.9 / 458.6  406.1 / 404.5  592.2 / 588.5
+zterm: zref, 1.08 / 1.32 V      368.8 / 367.0  406.9 / 404.0  520.5 / 517.2
+zterm: sens_c_per_v             0.020 C/V      0.045 C/V      0.026 C/V
+loop: f_drive_khz               504.74 kHz     not run        not run
+loop: power_uw                  59.3 uW        not run        not run
+startup: iref_pct               99.5 %         not run        not run
+=============================== ============== ============== ==============
+
+The slow corner's corner temperature is -40 C and the fast one's 125 C, so
+each of those has one figure for two of the bench's three runs. The phase
+margin is now least at 125 C at typ and slow, with 14 deg in hand. The
+larger XCC raised the summing-node impedance by 19% at typ, and at the slow
+corner it now equals the reference node's. A larger XCC would make the
+summing node set the slow corner's ratio. The gain at the fast corner is
+the schematic's own (60.5 dB there too), since neither the layout nor XCC
+moves the DC gain.

@@ -374,10 +374,10 @@ def row_height(items):
     return max(heights + [1.0])
 
 
-def draw_row(canvas, base, items, tracks, x0, track_starts, rules=ROWS):
+def draw_row(canvas, base, items, tracks, x0, track_starts, trimmed=(), rules=ROWS):
     """Places the items left to right from x0 with their active bottoms at base and drops every terminal to its
-    track below. Returns the right edge, the top, the y of each track's middle and the kind and right edge of the
-    row's tap."""
+    track below. The tracks of nets in trimmed end at their last terminal, the others at the row's right edge.
+    Returns the right edge, the top, the y of each track's middle and the kind and right edge of the row's tap."""
     drops, x, top, tap_end = [], x0, base, None
     height = row_height(items)
     for kind, *args in items:
@@ -398,9 +398,14 @@ def draw_row(canvas, base, items, tracks, x0, track_starts, rules=ROWS):
 
     half, middles = rules["track"] / 2, {}
     for index, net in enumerate(tracks):
+        if not net:
+            continue
         middle = snap(base - rules["channel_top"] - index * rules["pitch"] - half)
         middles[net] = middle
-        canvas.metal2(track_starts.get(net, x0 - 0.5), middle - half, snap(right + 0.3), middle + half)
+        end = snap(right + 0.3)
+        if net in trimmed:
+            end = snap(max(x for drop, x, _, _ in drops if drop == net) + PAD / 2)
+        canvas.metal2(track_starts.get(net, x0 - 0.5), middle - half, end, middle + half)
 
     for net, x, y, layer in drops:
         middle = middles[net]
@@ -417,11 +422,12 @@ def draw_row(canvas, base, items, tracks, x0, track_starts, rules=ROWS):
 
 def analog_block(layout, name, size, rules=ROWS):
     """Rows from the bottom up, every net that is in more than one row on a trunk at the left, a ptap ring round it
-    all that the ground trunk reaches, and each port labelled on its first track."""
+    all that the ground trunk reaches, and each port labelled on its first track. An empty name among a row's
+    tracks or the trunks leaves that slot free."""
     cell = layout.create_cell(name)
     canvas = Canvas(cell)
     pitch, half = rules["pitch"], rules["track"] / 2
-    trunk_x = {net: snap(0.5 + index * pitch) for index, net in enumerate(size["trunks"])}
+    trunk_x = {net: snap(0.5 + index * pitch) for index, net in enumerate(size["trunks"]) if net}
     track_starts = {net: snap(x - PAD / 2) for net, x in trunk_x.items()}
     x0 = snap(len(size["trunks"]) * pitch + 1.5)
 
@@ -429,7 +435,8 @@ def analog_block(layout, name, size, rules=ROWS):
     for items, tracks, well in size["rows"]:
         base = snap(base + rules["channel_top"] + len(tracks) * pitch)
         first_track = first_track if first_track is not None else base - rules["channel_top"] - len(tracks) * pitch
-        row_right, top, middles, tap_end = draw_row(canvas, base, items, tracks, x0, track_starts, rules)
+        row_right, top, middles, tap_end = draw_row(canvas, base, items, tracks, x0, track_starts,
+                                                    size.get("trimmed", ()), rules)
         for net, middle in middles.items():
             tracks_of.setdefault(net, []).append(middle)
         if tap_end:
@@ -467,6 +474,9 @@ def analog_block(layout, name, size, rules=ROWS):
 
 # OTA
 
+# n1, the first stage's output, is the OTA's high-impedance node, and its wiring costs phase margin in the
+# integrator loop (beside mir1 and inn it cost 25 deg). Its tracks run nearest the devices and stop at its last
+# terminal, with a free slot and then a vss track below them, and its trunk is the outermost one.
 OTA = {
     "rows": [
         # mirror, cascodes, cascode bias, second stage, zero resistor, compensation
@@ -474,19 +484,19 @@ OTA = {
           ("nmos", 3.0, 1.0, 1, "mc3", "mir1", "vss"), ("nmos", 3.0, 1.0, 1, "mc4", "mir1", "vss"),
           ("nmos", 0.8, 0.5, 1, "vbnc", "vbnc", "vb1"), ("nmos", 4.0, 1.0, 1, "vb1", "vb1", "vss"),
           ("nmos", 5.0, 1.0, 2, "out", "n1", "vss"), ("ptap1", "vss"),
-          ("rppd", 0.5, 4.0, 1, "mc4", "cz"), ("cmim", 40.0, 40.0, "cz", "out")],
-         ["vss", "mc3", "mc4", "mir1", "n1", "vbnc", "vb1", "out", "cz"], None),
+          ("rppd", 0.5, 4.0, 1, "mc4", "cz"), ("cmim", 44.0, 44.0, "cz", "out")],
+         ["n1", "", "vss", "mc3", "mc4", "mir1", "vbnc", "vb1", "out", "cz"], None),
         # input pair, two rows of 6-finger units crossed as ABBA over BAAB, a dummy finger at each end
         ([("pmos", 6.0, 3.0, 1, "tail", "tail", "tail"),
           ("pmos", 36.0, 3.0, 6, "n1", "inp", "tail"), ("pmos", 36.0, 3.0, 6, "mir1", "inn", "tail"),
           ("pmos", 36.0, 3.0, 6, "mir1", "inn", "tail"), ("pmos", 36.0, 3.0, 6, "n1", "inp", "tail"),
           ("pmos", 6.0, 3.0, 1, "tail", "tail", "tail"), ("ntap1", "tail")],
-         ["tail", "mir1", "n1", "inn", "inp"], "tail"),
+         ["n1", "", "vss", "mir1", "tail", "inn", "inp"], "tail"),
         ([("pmos", 6.0, 3.0, 1, "tail", "tail", "tail"),
           ("pmos", 36.0, 3.0, 6, "mir1", "inn", "tail"), ("pmos", 36.0, 3.0, 6, "n1", "inp", "tail"),
           ("pmos", 36.0, 3.0, 6, "n1", "inp", "tail"), ("pmos", 36.0, 3.0, 6, "mir1", "inn", "tail"),
           ("pmos", 6.0, 3.0, 1, "tail", "tail", "tail"), ("ntap1", "tail")],
-         ["tail", "mir1", "n1", "inn", "inp"], "tail"),
+         ["n1", "", "vss", "mir1", "tail", "inn", "inp"], "tail"),
         # tail and cascode bias source
         ([("pmos", 32.0, 2.0, 16, "t5", "vbp", "vdd"), ("pmos", 128.0, 1.0, 16, "tail", "vbpc", "t5"),
           ("pmos", 2.0, 2.0, 1, "vbnc", "vbp", "vdd"), ("ntap1", "vdd")],
@@ -495,7 +505,8 @@ OTA = {
         ([("pmos", 112.0, 8.0, 14, "out", "vbp", "vdd"), ("ntap1", "vdd")],
          ["vdd", "vbp", "out"], "vdd"),
     ],
-    "trunks": ["vss", "out", "vbnc", "mir1", "n1", "tail", "inn", "inp", "vdd", "vbp"],
+    "trunks": ["n1", "", "vss", "out", "vbnc", "mir1", "tail", "inn", "inp", "vdd", "vbp"],
+    "trimmed": ["n1"],
     "ground": "vss",
     "ports": ["vdd", "vss", "vbp", "vbpc", "inp", "inn", "out"],
 }

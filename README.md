@@ -28,43 +28,44 @@ Both integrator inputs are virtual grounds for the bridge. The summing node is h
 
 ## Results
 
-The chopper, the OTA, the vcm buffer and the bias are simulated from their extracted layouts in every bench of the loop configuration (doc/layout.rst), the other blocks from their schematics. Figures marked "extracted" come from one run at typ on that extracted core, `signoff sim signoff/wien_fll.toml BENCH --corner typ` with BENCH loop, ota_ac, zterm or startup. Every other figure is still from the schematic with estimated wire loads: the row figures from the CI run on a clean clone of the commit "OTA bench compares the output with the lock voltage ..." (`bash .ci/run`, which calls `signoff run` on every configuration in signoff/; 35 minutes on 8 cores, SIGNOFF OPEN), whose run times are tabled below, and those marked "outside CI" from `signoff sim signoff/wien_fll.toml BENCH --corner CORNER` on the same circuit. The slow and fast corners and the supply, lock and trim benches have not been rerun on the extracted core. No figure comes from the model, which does not exist yet.
+The chopper, the OTA, the vcm buffer and the bias are simulated from their extracted layouts in every bench of the loop configuration (doc/layout.rst), the other blocks from their schematics. Figures marked "extracted" come from one run on that extracted core, `signoff sim signoff/wien_fll.toml BENCH --corner CORNER`, at typ, slow and fast for ota_ac and zterm and at typ alone for loop and startup, all after the OTA's n1 was rerouted and its compensation capacitor grown. Every other figure is still from the schematic with estimated wire loads: the row figures from the CI run on a clean clone of the commit "OTA bench compares the output with the lock voltage ..." (`bash .ci/run`, which calls `signoff run` on every configuration in signoff/; 35 minutes on 8 cores, SIGNOFF OPEN), whose run times are tabled below, and those marked "outside CI" from `signoff sim signoff/wien_fll.toml BENCH --corner CORNER` on the same circuit. The loop and startup benches at slow and fast and the supply, lock and trim benches have not been rerun on the extracted core. No figure comes from the model, which does not exist yet.
 
 | Row | Limit | typ | slow | fast | State |
 |---|---|---|---|---|---|
-| f_lock_typ, locked bridge-drive frequency | 450 to 550 kHz at typ | 504.86 kHz (extracted) | | | met |
-| f_lock, the same at every corner | 250 to 1000 kHz | 504.86 kHz (extracted) | 816.32 kHz | 304.50 kHz | met |
+| f_lock_typ, locked bridge-drive frequency | 450 to 550 kHz at typ | 504.74 kHz (extracted) | | | met |
+| f_lock, the same at every corner | 250 to 1000 kHz | 504.74 kHz (extracted) | 816.32 kHz | 304.50 kHz | met |
 | power, supply power of the locked loop | at most 80 uW at typ | 59.3 uW (extracted) | (50.7 uW) | (96.3 uW) | met |
-| ota_gain, OTA DC gain at the corner's own lock voltage | at least 60 dB | 75.1 dB (extracted) | 78.1 dB | 60.5 dB | met |
-| ota_pm, phase margin of the integrator loop | at least 55 deg | 50.5 deg (extracted; 71.4 deg on the schematic) | 64.8 deg | 63.0 deg | unmet at typ on the extracted OTA, pending (see below) |
+| ota_gain, OTA DC gain at the corner's own lock voltage | at least 60 dB | 75.1 dB (extracted) | 78.1 dB (extracted) | 60.5 dB (extracted) | met |
+| ota_pm, phase margin of the integrator loop | at least 55 deg | 82.6 deg (extracted) | 75.4 deg (extracted) | 75.4 deg (extracted) | met (see below) |
 | bias_startup, reference current 20 us after the ramp | 95 to 105 % | 99.5 % (extracted) | 98.5 % | 100.0 % | met |
 | supply_sensitivity | at most 0.5 C/V | about 2.4 C/V | about 1.3 C/V | about 25 C/V | unmet, pending: no settled figure (see below) |
 | lock_time, error 150 us after enable | at most 1 % | 7e-6 to 1.3e-3 % (outside CI) | not run | not run | pending: stopped in CI |
 | residual_error, after a three-point trim | at most 0.5 C | not run | not run | not run | pending: stopped in CI |
-| termination_ratio (project's row), 6R/5 over the larger input impedance | at least 100 | 196 (extracted) | 136 | 216 | met |
-| termination_supply (project's row), the impedance's change over the supply | at most 0.1 C/V | 0.020 C/V (extracted) | 0.039 C/V | 0.029 C/V | met |
+| termination_ratio (project's row), 6R/5 over the larger input impedance | at least 100 | 164 (extracted) | 126 (extracted) | 190 (extracted) | met |
+| termination_supply (project's row), the impedance's change over the supply | at most 0.1 C/V | 0.020 C/V (extracted) | 0.045 C/V (extracted) | 0.026 C/V (extracted) | met |
 | resolution, model_agreement | 5 mK, 0.5 % | | | | not built: the model comes later |
 | logic and flow rows | | | | | not built: the test logic comes later |
 
 The supply bench in the CI run gave no settled figure at any corner: at typ the 1.08 V run still drifted (505205, 505200, 505188 Hz in its three windows), at slow its period scattered too much for the 0.003 % limit, and at fast its estimate stage lost a measure. The figures above are read from the last period of each of its two runs (505.19 and 504.29 kHz at typ, 816.31 and 815.35 kHz at slow, 308.89 and 304.50 kHz at fast), so they are not settled figures, and the fast one may still hold part of the 1.08 V run's settling.
 
-With the extracted OTA the integrator loop's phase margin at typ fell from 71.4 to 50.5 deg (56.0 deg at -40 C and 33.1 deg at 125 C, the bench's other two lock voltages), so ota_pm is missed. The cause is the wiring on the first stage's output n1 (97 fF, of which 39 fF to mir1 and 24 fF to inn): the same deck without the wiring capacitance on n1 gives 75.0 deg. The OTA's layout has to route n1 shorter and away from those nets. The diagnostic runs are in doc/layout.rst.
+The OTA as first drawn left the integrator loop 50.5 deg at typ, and only 33.1 deg at 125 C, because the first stage's output n1 carried 97 fF of wiring, 39 fF of it to mir1 and 24 fF to inn. n1 now runs on its own tracks beside a ground track (39 fF, under 2 fF to mir1 and inn), and the compensation capacitor grew from 40 to 44 um a side (2.4 to 2.9 pF). The least margin over the bench's three lock voltages (-40 C, the corner, 125 C) is now 69.8 deg at typ, 69.3 deg at slow and 75.4 deg at fast (extracted), and the least gain 65.8, 70.1 and 60.5 dB. The larger capacitor raised the summing-node impedance by 19% at typ. doc/failures.rst and doc/layout.rst give the figures before and after and the diagnostic runs.
 
 Other figures, not rows of the specification:
 
 | Figure | typ | slow | fast | Run |
 |---|---|---|---|---|
-| impedance at the summing node at f_b, 1.08 / 1.32 V | 385.2 / 384.1 Ohm (extracted) | 338.0 / 336.8 Ohm | 520.6 / 516.6 Ohm | zterm: typ extracted, others CI |
-| impedance at the reference node at f_b, 1.08 / 1.32 V | 368.9 / 367.0 Ohm (extracted) | 377.4 / 374.9 Ohm | 505.6 / 502.4 Ohm | zterm: typ extracted, others CI |
+| impedance at the summing node at f_b, 1.08 / 1.32 V | 459.9 / 458.6 Ohm | 406.1 / 404.5 Ohm | 592.2 / 588.5 Ohm | zterm, extracted |
+| impedance at the reference node at f_b, 1.08 / 1.32 V | 368.8 / 367.0 Ohm | 406.9 / 404.0 Ohm | 520.5 / 517.2 Ohm | zterm, extracted |
 | limit, 1/100 of the bridge's 6R/5 | 754 Ohm | 514 Ohm | 1123 Ohm | zterm |
-| change over the supply range, sum / ref (limit 1.3 %, 0.8 % at slow) | -0.28 / -0.50 % (extracted) | -0.35 / -0.66 % | -0.77 / -0.63 % | zterm: typ extracted, others CI |
-| OTA lock voltage at -40 C, the corner, 125 C | 0.659, 0.553, 0.427 V (extracted) | 0.760, 0.760, 0.460 V | 0.637, 0.420, 0.420 V | ota_ac: typ extracted, others CI |
-| OTA gain at the lock voltage at -40 and 125 C | 77.8, 65.8 dB (extracted) | 78.1, 70.1 dB | 77.7, 60.5 dB | ota_ac: typ extracted, others CI |
-| unity-gain frequency of the integrator loop | 11.8 MHz (extracted) | 14.1 MHz | 10.7 MHz | ota_ac: typ extracted, others CI |
+| change over the supply range, sum / ref (limit 1.3 %, 0.8 % at slow) | -0.29 / -0.50 % | -0.38 / -0.70 % | -0.62 / -0.64 % | zterm, extracted |
+| OTA lock voltage at -40 C, the corner, 125 C | 0.659, 0.553, 0.427 V | 0.760, 0.760, 0.460 V | 0.637, 0.420, 0.420 V | ota_ac, extracted |
+| OTA gain at the lock voltage at -40 and 125 C | 77.8, 65.8 dB | 78.1, 70.1 dB | 77.8, 60.5 dB | ota_ac, extracted |
+| phase margin at the lock voltage at -40 and 125 C | 86.1, 69.8 deg | 75.4, 69.3 deg | 89.9, 75.4 deg | ota_ac, extracted |
+| unity-gain frequency of the integrator loop | 10.3 MHz | 12.8 MHz | 9.7 MHz | ota_ac, extracted |
 | locked control voltage | 0.552 V (extracted) | 0.756 V | 0.415 V | loop: typ extracted, others CI |
-| ripple at the VCO input, peak to peak | 22.4 mV (extracted) | 28.1 mV | 24.2 mV | loop: typ extracted, others CI |
-| ripple at the integrator output, peak to peak | 40.2 mV (extracted) | 48.5 mV | 57.8 mV | loop: typ extracted, others CI |
-| drive-to-chop skew against a quarter bridge period | 76 ps (extracted) | 42 ps | 891 ps | loop: typ extracted, others CI |
+| ripple at the VCO input, peak to peak | 22.5 mV (extracted) | 28.1 mV | 24.2 mV | loop: typ extracted, others CI |
+| ripple at the integrator output, peak to peak | 39.1 mV (extracted) | 48.5 mV | 57.8 mV | loop: typ extracted, others CI |
+| drive-to-chop skew against a quarter bridge period | 100 ps (extracted) | 42 ps | 891 ps | loop: typ extracted, others CI |
 | settling correction of the loop figure (limit 0.006 %) | 0.0007 % (extracted) | 0.0019 % | 0.0005 % | loop: typ extracted, others CI |
 | vcm | 0.261 V (extracted) | 0.272 V | 0.263 V | startup: typ extracted, others CI |
 | chopper switch, share of a bridge resistor (extracted) | 0.0099 % | 0.0298 % | 0.0055 % | signoff run signoff/chopper.toml |
