@@ -32,8 +32,6 @@ XW3 vint 0 cparasitic c=10f
 XW4 vhold 0 cparasitic c=20f
 XW6 clk 0 cparasitic c=15f
 XW7 vbp 0 cparasitic c=20f
-XWBP vbp 0 cparasitic c=5f
-XWBN vbn 0 cparasitic c=5f
 XW12 vchop 0 cparasitic c=20f
 XW8 vcm 0 cparasitic c=35f
 XWF fout 0 cparasitic c=15f
