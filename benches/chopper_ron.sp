@@ -4,9 +4,6 @@ Chopper on resistance of each switch, as a share of the bridge resistor at the s
 vss vss 0 0
 vsum sum 0 0.3
 vref ref 0 0.3
-* Gates at the supply: this characterises the cell. In the loop the chop
-* drivers swing to their own rail, vchop, and the ron bench of the loop
-* configuration gives the share there.
 vhigh high 0 {vdd}
 
 * chop asserted: XS1 (bridge_p to sum) and XS2 (bridge_n to ref)

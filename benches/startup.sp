@@ -15,8 +15,6 @@ xvcm vdd 0 en vbp vbpc vref vcm vcm_buffer
 * the AC-coupled bridge does. The bias alone is fed through VBIAS.
 xint vdd 0 vbp vbpc vcm en 0 vcm sum vint integrator
 xrsum sum vcm 0 rsil w=0.5u l=4664u b=0
-* the chop drivers' rail, eight more vbp units
-xchs vdd 0 vbp vchop chop_supply
 XUP dup vbp vdd vdd sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 VUNIT dup dupm 0
 XUPD dupm dupm 0 0 sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u

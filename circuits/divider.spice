@@ -9,9 +9,9 @@ XFF2 q2 q2_n clk_buf q1 rst_n vdd vss sg13g2_dfrbp_1
 
 * Four identical driver chains, so the drive and chop edges see the same
 * delay. Three inversions each, so every chain takes the opposite flop output.
-* The chop chains' last stage runs from vchop, below the supply, which keeps
-* the switches' gate current from changing with the supply. Its input swings
-* to vdd, above vchop, so its PMOS is fully off in the low state.
+* The chop chains' last stage has its own supply pin, vchop, which the top
+* level ties to vdd. A regulated rail below the supply was tried there
+* (tools/chop_supply.spice, doc/failures.rst).
 * The last stage is five inv_16 in parallel (m=5): 15 Ohm pull-down at
 * 1.08 V and -40 C on ss. The pull-up is weaker, see the ron bench.
 XD1A dp1 q1_n vdd vss sg13g2_inv_2

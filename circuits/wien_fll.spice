@@ -9,8 +9,7 @@ XBRIDGE vss drive_p drive_n bridge_p bridge_n wien_bridge
 XZOH vdd vss vint drive_p drive_n vhold zoh
 XMUX vdd vss test_mode vhold vtest vctrl vctrl_mux
 XVCO vdd vss en vctrl clk vco
-XCHS vdd vss vbp vchop chop_supply
-XDIV vdd vss vchop clk en drive_p drive_n chop chop_b fout divider
+XDIV vdd vss vdd clk en drive_p drive_n chop chop_b fout divider
 
 * supply decoupling, about 20 pF of NMOS gate, next to the bridge drivers
 * whose edges draw tens of mA for a few hundred ps
@@ -33,8 +32,6 @@ XW7 vbp vss cparasitic c=20f
 * vcm: the bias-to-integrator line and the chopper's reference wire, 35 fF in all
 XW8 vcm vss cparasitic c=35f
 XW9 en vss cparasitic c=30f
-* chop drivers' rail, about 150 um
-XW12 vchop vss cparasitic c=20f
 .ends wien_fll
 .include bias.spice
 .include vcm_buffer.spice
@@ -45,4 +42,3 @@ XW12 vchop vss cparasitic c=20f
 .include vctrl_mux.spice
 .include vco.spice
 .include divider.spice
-.include chop_supply.spice

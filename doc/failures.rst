@@ -367,13 +367,23 @@ The supply row is unmet. Attempts so far, each at typical on the schematic:
    (505.19 kHz at 1.08 V, 504.29 kHz at 1.32 V, settled supply bench, whose
    1.08 V run still drifted by about 1e-5 a window and so failed its own
    settling check).
-3. The chop drivers' last stage on its own rail (chop_supply): about
-   1.6 C/V (504.568 kHz at 1.08 V, 503.96 kHz at 1.32 V, supply bench at
-   typical, the 1.32 V run extrapolated from windows 504034, 503994,
-   503974 Hz, so it failed its own 0.003% settling check).
+3. The chop drivers' last stage on its own rail (tools/chop_supply.spice):
+   about 1.6 C/V at typical (504.568 kHz at 1.08 V, 503.96 kHz at 1.32 V,
+   supply bench, the 1.32 V run extrapolated from windows 504034, 503994,
+   503974 Hz, so it failed its own 0.003% settling check), and in the
+   open-loop diagnostics 1.6 C/V at typical, 1.6 C/V at slow and 0.33 C/V at
+   fast against 2.5, 0.87 and 21.5 C/V on the supply. With the rail in place
+   the loop bench no longer settled at any corner in a clean-clone CI run
+   (typ windows 504424, 504411, 504398 Hz, steps shrinking by only 0.93;
+   slow 815971, 815631, 815491 Hz; fast within its noise but with steps of
+   the wrong sign), although the rail itself settled within 5 us in a run of
+   its own with the chop drivers as load (1.018 V, 24 mV of ripple). The
+   cause of that slow drift was not found in time, and since the loop rows
+   were met before, the rail was taken out of the top level again. It is kept
+   in tools/ for the diagnostics' own_rail variant.
 
-The row stays unmet after these three attempts, with 1.6 C/V at typical as
-its best figure.
+The row stays unmet after these three attempts. Its best figure with the
+circuit as it stands is about 2.4 C/V at typical (attempt 2).
 
 What was found
 ~~~~~~~~~~~~~~
@@ -412,15 +422,16 @@ against -0.121% after it).
   complementary chop_b and a break-before-make last stage each left the
   shift at -0.1% or made it worse.
 
-Fix and what is left
-~~~~~~~~~~~~~~~~~~~~
-The chop chains' last stage now runs from vchop, a shunt regulator (a feed
-of eight vbp units into two stacked NMOS diodes with 18 pF of MOS
-reservoir), which holds the switches' gate voltage near 1.0 V at typical
-and 0.8 to 0.9 V at the fast corner whatever the supply. At the slow corner
-and cold the clamp sits near the supply, where the gate current is small.
-The price is the chopper's on resistance at the slow corner, now 0.041% of
-R in the loop (ron bench), against 0.030% with the gate at the supply.
+What is left
+~~~~~~~~~~~~
+The rail that was tried is a shunt regulator (a feed of eight vbp units into
+two stacked NMOS diodes with 18 pF of MOS reservoir), which held the
+switches' gate voltage near 1.0 V at typical and 0.8 to 0.9 V at the fast
+corner over the supply range, and near the supply at the slow corner and
+cold, where the gate current is small. Its price was the chopper's on
+resistance at the slow corner, 0.041% of R in the loop (ron bench), against
+0.030% with the gate at the supply. Before it can go back, the loop's slow
+drift with the rail in place must be found.
 The node transients remain, and a termination that stays low up to tens of
 MHz at both nodes, without a capacitor across the OTA inputs, would need a
 faster vcm buffer or a fully differential integrator.

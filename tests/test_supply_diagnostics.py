@@ -31,6 +31,7 @@ def test_missing_corner_fails(tmp_path):
 
 def test_variant_edit_that_finds_nothing_fails():
     with pytest.raises(MeasurementError):
-        diagnostics.supply_rail("netlist", "no rail instance here")
-    netlist, body = diagnostics.supply_rail("netlist", "XCHS vdd 0 vbp vchop chop_supply\n")
-    assert body.startswith("VCHS vchop vdd 0")
+        diagnostics.own_rail("netlist", "no divider here")
+    netlist, body = diagnostics.own_rail("netlist", "XDIV vdd 0 vdd clk en drive_p\n")
+    assert body.startswith("XCHS vdd 0 vbp vchop chop_supply\nXDIV vdd 0 vchop clk")
+    assert ".subckt chop_supply" in netlist

@@ -20,8 +20,7 @@ XINT vdd 0 vbp vbpc vcm en test_mode vcm sum vint integrator
 XCHOP 0 bridge_p bridge_n sum vcm chop chop_b chopper
 XBRIDGE 0 drive_p drive_n bridge_p bridge_n wien_bridge
 XZOH vdd 0 vint drive_p drive_n vhold zoh
-XCHS vdd 0 vbp vchop chop_supply
-XDIV vdd 0 vchop clk en drive_p drive_n chop chop_b fout divider
+XDIV vdd 0 vdd clk en drive_p drive_n chop chop_b fout divider
 
 * top-level decoupling and wires, as in wien_fll
 XDECAP 0 vdd 0 0 sg13_lv_nmos w=50u l=10u ng=5 m=4 ad=8.5p as=8.5p pd=70u ps=70u
@@ -32,7 +31,6 @@ XW3 vint 0 cparasitic c=10f
 XW4 vhold 0 cparasitic c=20f
 XW6 clk 0 cparasitic c=15f
 XW7 vbp 0 cparasitic c=20f
-XW12 vchop 0 cparasitic c=20f
 XW8 vcm 0 cparasitic c=35f
 XWF fout 0 cparasitic c=15f
 

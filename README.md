@@ -2,7 +2,7 @@
 
 This is the on-die temperature sensor of a microcontroller: a Wien-bridge frequency-locked loop at transistor level, on IHP SG13G2 with the 1.2 V sg13_lv devices. A ring VCO runs at four times the bridge frequency, a divide-by-4 of standard cells drives the bridge with a square wave and makes a chop clock 90 degrees behind it, and an NMOS chopper demodulates the bridge current into an integrator. The loop settles where the bridge phase is zero, so the locked frequency follows 1/(RC) of the rsil bridge resistors and with it the die temperature.
 
-Both integrator inputs are virtual grounds for the bridge. The summing node is held by the OTA (C_int = 50 pF, 11 to 14 MHz in the integrator loop, so about 1/(2 pi GBW C_int), 340 to 520 Ohm over the corners), and the reference node by a two-stage vcm follower. Both take their currents from a cascoded constant-gm bias, so these impedances move by less than 1% over the supply range. The chop clock's last stage runs from its own rail (chop_supply, a shunt regulator near 1.0 V at typical), because the chopper switches' gate tunnelling current flows into the summing node and grew fivefold from 1.08 to 1.32 V when the gates swung to the supply (doc/failures.rst).
+Both integrator inputs are virtual grounds for the bridge. The summing node is held by the OTA (C_int = 50 pF, 11 to 14 MHz in the integrator loop, so about 1/(2 pi GBW C_int), 340 to 520 Ohm over the corners), and the reference node by a two-stage vcm follower. Both take their currents from a cascoded constant-gm bias, so these impedances move by less than 1% over the supply range.
 
 ```
            drive_p/drive_n (f_b)                     chop/chop_b (f_b, +90 deg)
@@ -23,8 +23,7 @@ Both integrator inputs are virtual grounds for the bridge. The summing node is h
    +---| divider |<-------------------------------------|    vco    |       |
        +---------+ ---> fout (f_b)                      +-----------+       |
       bias: vbp, vbpc to the integrator and the vcm buffer; vcm buffer:
-      vcm to the integrator's reference input and the chopper; chop_supply:
-      vchop to the divider's chop drivers; en to all ----------------------+
+      vcm to the integrator's reference input and the chopper; en to all --+
 ```
 
 ## Results
@@ -39,7 +38,7 @@ The chopper, the OTA, the vcm buffer and the bias are simulated from their extra
 | ota_gain, OTA DC gain at the corner's own lock voltage | at least 60 dB | 75.1 dB (extracted) | 78.1 dB (extracted) | 60.5 dB (extracted) | met |
 | ota_pm, phase margin of the integrator loop | at least 55 deg | 82.6 deg (extracted) | 75.4 deg (extracted) | 75.4 deg (extracted) | met (see below) |
 | bias_startup, reference current 20 us after the ramp | 95 to 105 % | 99.5 % (extracted) | 98.5 % | 100.0 % | met |
-| supply_sensitivity | at most 0.5 C/V | about 1.6 C/V | not settled | not settled | unmet after three attempts, pending (see below) |
+| supply_sensitivity | at most 0.5 C/V | see below | | | unmet after three attempts, pending (see below) |
 | lock_time, error 150 us after enable | at most 1 % | 7e-6 to 1.3e-3 % (outside CI) | not run | not run | pending: stopped in CI |
 | residual_error, after a three-point trim | at most 0.5 C | not run | not run | not run | pending: stopped in CI |
 | termination_ratio (project's row), 6R/5 over the larger input impedance | at least 100 | 164 (extracted) | 126 (extracted) | 190 (extracted) | met |
@@ -47,7 +46,7 @@ The chopper, the OTA, the vcm buffer and the bias are simulated from their extra
 | resolution, model_agreement | 5 mK, 0.5 % | | | | not built: the model comes later |
 | logic and flow rows | | | | | not built: the test logic comes later |
 
-The supply row is unmet after three recorded attempts (doc/failures.rst). The largest mechanism was the chopper switches' gate tunnelling current, which flows into the summing node and grew fivefold from 1.08 to 1.32 V while the chop gates swung to the supply. With the chop drivers on their own rail, the supply bench at typ gives about 1.6 C/V (504.568 kHz at 1.08 V, settled, and 503.96 kHz at 1.32 V, extrapolated from windows that failed the 0.003 % settling check; signoff sim on the schematic outside CI). The open-loop diagnostics (`make supply-diagnostics`, doc/supply_diagnostics.md) give 1.6 C/V at typ, 1.6 C/V at slow and 0.33 C/V at fast, against 2.5, 0.87 and 21.5 C/V before the rail. What is left comes from the difference between the summing and reference nodes' transients after each chop edge. The supply bench has not settled at slow and fast (at fast its 1.08 V estimate stage started from a wrong estimate).
+The supply row is unmet after three recorded attempts (doc/failures.rst). The largest mechanism is the chopper switches' gate tunnelling current, which flows into the summing node and grows fivefold from 1.08 to 1.32 V with the chop gates at the supply. A shunt-regulated rail for the chop drivers (tools/chop_supply.spice) took the open-loop diagnostics from 2.5 to 1.6 C/V at typ and from 21.5 to 0.33 C/V at fast, but from 0.87 to 1.6 C/V at slow, and with it the loop bench no longer settled at any corner, so it was taken out again. With the circuit as it stands the best figure is about 2.4 C/V at typ (attempt 2, read from the last periods of a supply run that failed its settling check). Over ten mismatch samples at typ with the rail in place (doc/monte_carlo_supply.md) five settled, at 1.0 to 5.8 C/V.
 
 The OTA as first drawn left the integrator loop 50.5 deg at typ, and only 33.1 deg at 125 C, because the first stage's output n1 carried 97 fF of wiring, 39 fF of it to mir1 and 24 fF to inn. n1 now runs on its own tracks beside a ground track (39 fF, under 2 fF to mir1 and inn), and the compensation capacitor grew from 40 to 44 um a side (2.4 to 2.9 pF). The least margin over the bench's three lock voltages (-40 C, the corner, 125 C) is now 69.8 deg at typ, 69.3 deg at slow and 75.4 deg at fast (extracted), and the least gain 65.8, 70.1 and 60.5 dB. The larger capacitor raised the summing-node impedance by 19% at typ. doc/failures.rst and doc/layout.rst give the figures before and after and the diagnostic runs.
 
@@ -137,13 +136,13 @@ On a fresh machine of this kind (ngspice, the IHP kit under /opt/pdk and signoff
     make loop     # simulate the locked loop at the typical corner
     make test     # the measurement tests, then signoff run on every configuration
 
-`make layout` draws the chopper, the OTA, the vcm buffer and the bias into build/layout (doc/layout.rst), and `make netlists` extracts them and merges their parallel fingers into build/merged, which the loop configuration simulates. `make test`, `make loop` and `make sim` do both before they simulate. `make supply-diagnostics` runs the loop open, with an ideal clock in place of the VCO (tools/open_loop.sp), and finds the lock at 1.08 and 1.32 V with one mechanism at a time taken out, at every corner, on the schematic (diagnostics only, doc/supply_diagnostics.md). `make sim BENCH=ota_ac CORNER=slow` runs any one bench at one corner, and `make sim BENCH=ron` the on-resistance fixtures, which no row uses. `bash .ci/run` is what CI runs.
+`make layout` draws the chopper, the OTA, the vcm buffer and the bias into build/layout (doc/layout.rst), and `make netlists` extracts them and merges their parallel fingers into build/merged, which the loop configuration simulates. `make test`, `make loop` and `make sim` do both before they simulate. `make supply-diagnostics` runs the loop open, with an ideal clock in place of the VCO (tools/open_loop.sp), and finds the lock at 1.08 and 1.32 V with one mechanism at a time changed, at every corner, on the schematic (diagnostics only, doc/supply_diagnostics.md). `make sim BENCH=ota_ac CORNER=slow` runs any one bench at one corner, and `make sim BENCH=ron` the on-resistance fixtures, which no row uses. `bash .ci/run` is what CI runs.
 
 `make crossed` runs each block's shortest bench once at four crossed corners, which the specification's ranges allow and the three locked corners leave out: the fast corner at 1.08 V (ff_low), the slow corner at 1.32 V (ss_high), the slow corner with the passives at wcs (ss_wcs) and the fast corner with the passives at bcs (ff_bcs). Each moves one thing away from a locked corner, so a block that stops working there has one cause to look at. The crossings and benches are in signoff/crossed/crossed_corners.toml, outside signoff/*.toml, so CI never runs them. The target runs two simulations at a time (about 70 CPU minutes, 40 minutes of wall time on a shared machine), then tools/crossed_table.py writes doc/crossed_corners.md from the logs in build/crossed. It exits non-zero when a check fails or did not run, and writes the table either way.
 
 Its first run (schematic, commit 1097ccb) found two rows missed. The OTA gain at ff_low is 59.8 dB, because at 1.08 V the loop locks at 0.357 V (0.420 V at the fast corner) and the gain falls as the output moves down. The phase margin at ff_bcs is 45.4 deg, with the integrator loop crossing over at 15.9 MHz (10.7 MHz at the fast corner). We think this is because the crossover follows gm1/C_int, which the bcs bias resistor and MIM capacitors both raise, while the second stage's pole does not follow. Four runs gave no figures. The loop bench at ff_low lost a measure in its estimate stage, because the coarse run from the generic 0.55 V start overshot the lock (started at 0.36 V by hand, `--at vstart=0.36`, it locks at 308.30 kHz). The ota_ac bench at ss_wcs lost its 0.3 V VCO point at -40 C, and the vco bench failed its operating point at ss_high and stalled at ss_wcs. The whole loop locked at the other three crossings.
 
-`make monte-carlo-supply` runs the supply bench at typ over ten mismatch samples (`signoff sim signoff/wien_fll.toml supply --corner typ --samples 10`) and writes doc/monte_carlo_supply.md with tools/monte_carlo_supply.py. The record has a row for every sample, with its seed, both locked frequencies and the sensitivity, or the reason from its post log where it did not settle, followed by the mean, sigma and worst of the settled samples and the count of failures. signoff numbers the samples 1 to N and seeds each with its own number, so a rerun draws the same circuits, and leaves each run in build/monte_carlo_supply/spec/supply/typ_sample_N. The supply_sensitivity row has no samples of its own, so the same command also runs typ without mismatch, which the record quotes. `SAMPLES` sets the count (signoff draws at least two) and `JOBS` the runs at once (3). A sample took 19 CPU minutes at typ (141 us simulated), so the whole record costs about 3.5 CPU hours. The target fails after writing the record when any sample did not settle. The ten-sample record has not been made yet, because the circuit is still changing.
+`make monte-carlo-supply` runs the supply bench at typ over ten mismatch samples (`signoff sim signoff/wien_fll.toml supply --corner typ --samples 10`) and writes doc/monte_carlo_supply.md with tools/monte_carlo_supply.py. The record has a row for every sample, with its seed, both locked frequencies and the sensitivity, or the reason from its post log where it did not settle, followed by the mean, sigma and worst of the settled samples and the count of failures. signoff numbers the samples 1 to N and seeds each with its own number, so a rerun draws the same circuits, and leaves each run in build/monte_carlo_supply/spec/supply/typ_sample_N. The supply_sensitivity row has no samples of its own, so the same command also runs typ without mismatch, which the record quotes. `SAMPLES` sets the count (signoff draws at least two) and `JOBS` the runs at once (3). A sample took 19 CPU minutes at typ (141 us simulated), so the whole record costs about 3.5 CPU hours. The target fails after writing the record when any sample did not settle. The ten-sample record on commit 69af940 (schematic core, chop drivers on the regulated rail that was later taken out) has five samples that settled, at 1.0 to 5.8 C/V (mean 2.9 C/V), and five that failed the bench's settling check.
 
 ## Layout of the repository
 
