@@ -28,16 +28,16 @@ Both integrator inputs are virtual grounds for the bridge. The summing node is h
 
 ## Results
 
-The chopper, the OTA, the vcm buffer and the bias are simulated from their extracted layouts in every bench of the loop configuration (doc/layout.rst), the other blocks from their schematics. Figures marked "extracted" come from one run on that extracted core, `signoff sim signoff/wien_fll.toml BENCH --corner CORNER`, at typ, slow and fast for ota_ac and zterm and at typ alone for loop and startup, all after the OTA's n1 was rerouted and its compensation capacitor grown. Every other figure is still from the schematic with estimated wire loads: the row figures from the CI run on a clean clone of the commit "OTA bench compares the output with the lock voltage ..." (`bash .ci/run`, which calls `signoff run` on every configuration in signoff/; 35 minutes on 8 cores, SIGNOFF OPEN), whose run times are tabled below, and those marked "outside CI" from `signoff sim signoff/wien_fll.toml BENCH --corner CORNER` on the same circuit. The loop and startup benches at slow and fast and the supply, lock and trim benches have not been rerun on the extracted core. No figure comes from the model, which does not exist yet.
+The chopper, the OTA, the vcm buffer and the bias are simulated from their extracted layouts in every bench of the loop configuration (doc/layout.rst), the other blocks from their schematics. The figures marked "extracted" are from the CI run on a clean clone of the commit "Chop drivers back on the supply ..." (`bash .ci/run`, which calls `signoff run` on every configuration in signoff/), whose run times are tabled below. Figures marked "outside CI" come from `signoff sim signoff/wien_fll.toml BENCH --corner CORNER` on the schematic. No figure comes from the model, which does not exist yet.
 
 | Row | Limit | typ | slow | fast | State |
 |---|---|---|---|---|---|
 | f_lock_typ, locked bridge-drive frequency | 450 to 550 kHz at typ | 504.74 kHz (extracted) | | | met |
-| f_lock, the same at every corner | 250 to 1000 kHz | 504.74 kHz (extracted) | 816.32 kHz | 304.50 kHz | met |
-| power, supply power of the locked loop | at most 80 uW at typ | 59.3 uW (extracted) | (50.7 uW) | (96.3 uW) | met |
+| f_lock, the same at every corner | 250 to 1000 kHz | 504.74 kHz (extracted) | 815.87 kHz (extracted) | 304.78 kHz (extracted) | met |
+| power, supply power of the locked loop | at most 80 uW at typ | 59.3 uW (extracted) | (49.6 uW) | (95.1 uW) | met |
 | ota_gain, OTA DC gain at the corner's own lock voltage | at least 60 dB | 75.1 dB (extracted) | 78.1 dB (extracted) | 60.5 dB (extracted) | met |
-| ota_pm, phase margin of the integrator loop | at least 55 deg | 82.6 deg (extracted) | 75.4 deg (extracted) | 75.4 deg (extracted) | met (see below) |
-| bias_startup, reference current 20 us after the ramp | 95 to 105 % | 99.5 % (extracted) | 98.5 % | 100.0 % | met |
+| ota_pm, phase margin of the integrator loop | at least 55 deg | 82.6 deg (extracted) | 75.4 deg (extracted) | 75.4 deg (extracted) | met |
+| bias_startup, reference current 20 us after the ramp | 95 to 105 % | 99.5 % (extracted) | 97.0 % (extracted) | 100.0 % (extracted) | met |
 | supply_sensitivity | at most 0.5 C/V | see below | | | unmet after three attempts, pending (see below) |
 | lock_time, error 150 us after enable | at most 1 % | 7e-6 to 1.3e-3 % (outside CI) | not run | not run | pending: stopped in CI |
 | residual_error, after a three-point trim | at most 0.5 C | not run | not run | not run | pending: stopped in CI |
@@ -62,12 +62,12 @@ Other figures, not rows of the specification:
 | OTA gain at the lock voltage at -40 and 125 C | 77.8, 65.8 dB | 78.1, 70.1 dB | 77.8, 60.5 dB | ota_ac, extracted |
 | phase margin at the lock voltage at -40 and 125 C | 86.1, 69.8 deg | 75.4, 69.3 deg | 89.9, 75.4 deg | ota_ac, extracted |
 | unity-gain frequency of the integrator loop | 10.3 MHz | 12.8 MHz | 9.7 MHz | ota_ac, extracted |
-| locked control voltage | 0.552 V (extracted) | 0.756 V | 0.415 V | loop: typ extracted, others CI |
-| ripple at the VCO input, peak to peak | 22.5 mV (extracted) | 28.1 mV | 24.2 mV | loop: typ extracted, others CI |
-| ripple at the integrator output, peak to peak | 39.1 mV (extracted) | 48.5 mV | 57.8 mV | loop: typ extracted, others CI |
-| drive-to-chop skew against a quarter bridge period | 100 ps (extracted) | 42 ps | 891 ps | loop: typ extracted, others CI |
-| settling correction of the loop figure (limit 0.006 %) | 0.0007 % (extracted) | 0.0019 % | 0.0005 % | loop: typ extracted, others CI |
-| vcm | 0.261 V (extracted) | 0.272 V | 0.263 V | startup: typ extracted, others CI |
+| locked control voltage | 0.552 V | 0.756 V | 0.415 V | loop, extracted |
+| ripple at the VCO input, peak to peak | 22.5 mV | 28.1 mV | 24.1 mV | loop, extracted |
+| ripple at the integrator output, peak to peak | 39.1 mV | 43.8 mV | 42.6 mV | loop, extracted |
+| drive-to-chop skew against a quarter bridge period | 100 ps | 45 ps | 864 ps | loop, extracted |
+| settling correction of the loop figure (limit 0.006 %) | 0.0007 % | 0.0012 % | 0.0001 % | loop, extracted |
+| vcm | 0.261 V | 0.270 V | 0.261 V | startup, extracted |
 | chopper switch, share of a bridge resistor (extracted) | 0.0099 % | 0.0298 % | 0.0055 % | signoff run signoff/chopper.toml |
 
 The lock estimate of benches/lock_estimate.sp (the bridge's phase zero times 1.067, and the VCO's tuning) gave 0.553 V at typ against 0.5536 V in the locked loop. The OTA's gain at the fast corner's hot end (60.5 dB at 0.42 V) is the thinnest margin of the rows; the 80 dB design target is not met there.
@@ -84,31 +84,31 @@ A microsecond of the whole loop costs 4 to 10 s of CPU alone (6.2 at typ, 10.3 a
 
 The extracted core costs about 30% more. The loop bench at typ took 585 s of CPU for 63.8 us on the extracted core (9.2 s per us) against 415 s for 58.5 us (7.1 s per us) in a schematic run made beside it with `--schematic`, both with four to seven other single-thread jobs on the machine. Magic's own netlists keep every finger as a transistor (192 in the chopper alone) and took 1381 s for 62.4 us (22.1 s per us), so the loop simulates them with their parallel fingers merged (`make netlists`, doc/layout.rst). What the merged core still adds is mostly the bias's 96 resistor segments.
 
-`python3 tools/cpu_table.py` prints the time of every run of the last signoff run of the loop configuration, with the total. The times of the CI run on a clean clone, the wall time of each single-thread run:
+`python3 tools/cpu_table.py` prints the time of every run of the last signoff run of the loop configuration, with the total. The times of the CI run on a clean clone of the commit "Chop drivers back on the supply ..." (46 minutes on 8 cores, SIGNOFF OPEN, exit 0), the wall time of each single-thread run, with the chopper, OTA, vcm buffer and bias extracted:
 
 | Bench | Run | Seconds | End |
 |---|---|---|---|
 | lock | fast_temp_-40 | 0 | stopped or failed |
 | lock | fast_temp_125 | 0 | stopped or failed |
 | lock | fast_temp_27 | 0 | stopped or failed |
-| lock | slow_temp_-40 | 7 | stopped or failed |
+| lock | slow_temp_-40 | 6 | stopped or failed |
 | lock | slow_temp_125 | 0 | stopped or failed |
-| lock | slow_temp_27 | 0 | stopped or failed |
+| lock | slow_temp_27 | 6 | stopped or failed |
 | lock | typ_temp_-40 | 0 | stopped or failed |
 | lock | typ_temp_125 | 0 | stopped or failed |
 | lock | typ_temp_27 | 0 | stopped or failed |
-| loop | fast | 600 | finished |
-| loop | slow | 804 | finished |
-| loop | typ | 676 | finished |
-| ota_ac | fast | 188 | finished |
-| ota_ac | slow | 262 | finished |
-| ota_ac | typ | 222 | finished |
-| startup | fast | 69 | finished |
-| startup | slow | 85 | finished |
-| startup | typ | 82 | finished |
-| supply | fast | 1353 | finished |
-| supply | slow | 1543 | finished |
-| supply | typ | 1564 | finished |
+| loop | fast | 772 | finished |
+| loop | slow | 1117 | finished |
+| loop | typ | 957 | finished |
+| ota_ac | fast | 263 | finished |
+| ota_ac | slow | 378 | finished |
+| ota_ac | typ | 279 | finished |
+| startup | fast | 141 | finished |
+| startup | slow | 314 | finished |
+| startup | typ | 181 | finished |
+| supply | fast | 1758 | finished |
+| supply | slow | 1940 | finished |
+| supply | typ | 1942 | finished |
 | trim | fast_sample_1 | 0 | stopped or failed |
 | trim | fast_sample_2 | 0 | stopped or failed |
 | trim | fast_sample_3 | 0 | stopped or failed |
@@ -118,10 +118,10 @@ The extracted core costs about 30% more. The loop bench at typ took 585 s of CPU
 | trim | typ_sample_1 | 0 | stopped or failed |
 | trim | typ_sample_2 | 0 | stopped or failed |
 | trim | typ_sample_3 | 0 | stopped or failed |
-| zterm | fast | 9 | finished |
-| zterm | slow | 14 | finished |
-| zterm | typ | 8 | finished |
-| total | 33 runs | 124.7 CPU minutes | |
+| zterm | fast | 11 | finished |
+| zterm | slow | 23 | finished |
+| zterm | typ | 22 | finished |
+| total | 33 runs | 168.5 CPU minutes | |
 
 The lock and trim runs show 0 s because they were stopped at their 3-minute limit before writing their logs.
 
