@@ -16,7 +16,7 @@ ir 0 res 1u
 * divider held in reset: drive_p low and drive_n high, 10 uA into each
 vclk clk 0 0
 vrst rst_n 0 0
-xdiv vdd 0 vdd clk rst_n drive_p drive_n dchop dchop_b fout divider
+xdiv vdd 0 clk rst_n drive_p drive_n dchop dchop_b fout divider
 idp vdd drive_p 10u
 idn drive_n 0 10u
 

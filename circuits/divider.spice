@@ -1,5 +1,5 @@
 * Divide-by-4 Johnson counter with the bridge and chopper drivers
-.subckt divider vdd vss vchop clk rst_n drive_p drive_n chop chop_b fout
+.subckt divider vdd vss clk rst_n drive_p drive_n chop chop_b fout
 
 * Johnson counter: q1 leads q2 by one clock period, 90 degrees of the output
 * own clock buffer next to the two flops, so the VCO's clk wire sees one load
@@ -9,9 +9,6 @@ XFF2 q2 q2_n clk_buf q1 rst_n vdd vss sg13g2_dfrbp_1
 
 * Four identical driver chains, so the drive and chop edges see the same
 * delay. Three inversions each, so every chain takes the opposite flop output.
-* The chop chains' last stage has its own supply pin, vchop, which the top
-* level ties to vdd. A regulated rail below the supply was tried there
-* (tools/chop_supply.spice, doc/failures.rst).
 * The last stage is five inv_16 in parallel (m=5): 15 Ohm pull-down at
 * 1.08 V and -40 C on ss. The pull-up is weaker, see the ron bench.
 XD1A dp1 q1_n vdd vss sg13g2_inv_2
@@ -24,11 +21,11 @@ XD2C drive_n dn2 vdd vss sg13g2_inv_16 m=5
 
 XC1A cp1 q2_n vdd vss sg13g2_inv_2
 XC1B cp2 cp1 vdd vss sg13g2_inv_8
-XC1C chop cp2 vchop vss sg13g2_inv_16 m=5
+XC1C chop cp2 vdd vss sg13g2_inv_16 m=5
 
 XC2A cn1 q2 vdd vss sg13g2_inv_2
 XC2B cn2 cn1 vdd vss sg13g2_inv_8
-XC2C chop_b cn2 vchop vss sg13g2_inv_16 m=5
+XC2C chop_b cn2 vdd vss sg13g2_inv_16 m=5
 
 * output to the test logic, from the drive chain's first node, and the same
 * load on the other three chains to keep their delays equal

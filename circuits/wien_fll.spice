@@ -9,7 +9,7 @@ XBRIDGE vss drive_p drive_n bridge_p bridge_n wien_bridge
 XZOH vdd vss vint drive_p drive_n vhold zoh
 XMUX vdd vss test_mode vhold vtest vctrl vctrl_mux
 XVCO vdd vss en vctrl clk vco
-XDIV vdd vss vdd clk en drive_p drive_n chop chop_b fout divider
+XDIV vdd vss clk en drive_p drive_n chop chop_b fout divider
 
 * supply decoupling, about 20 pF of NMOS gate, next to the bridge drivers
 * whose edges draw tens of mA for a few hundred ps

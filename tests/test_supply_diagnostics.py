@@ -29,9 +29,18 @@ def test_missing_corner_fails(tmp_path):
         diagnostics.collect(tmp_path, ["typ", "slow"])
 
 
+DIVIDER = """.subckt divider vdd vss clk rst_n drive_p drive_n chop chop_b fout
+XC1C chop cp2 vdd vss sg13g2_inv_16 m=5
+XC2C chop_b cn2 vdd vss sg13g2_inv_16 m=5
+.ends divider
+"""
+
+
 def test_variant_edit_that_finds_nothing_fails():
     with pytest.raises(MeasurementError):
-        diagnostics.own_rail("netlist", "no divider here")
-    netlist, body = diagnostics.own_rail("netlist", "XDIV vdd 0 vdd clk en drive_p\n")
+        diagnostics.own_rail(DIVIDER, "no divider here")
+    netlist, body = diagnostics.own_rail(DIVIDER, "XDIV vdd 0 clk en drive_p\n")
     assert body.startswith("XCHS vdd 0 vbp vchop chop_supply\nXDIV vdd 0 vchop clk")
+    assert ".subckt divider vdd vss vchop clk" in netlist
+    assert "XC1C chop cp2 vchop vss" in netlist and "XC2C chop_b cn2 vchop vss" in netlist
     assert ".subckt chop_supply" in netlist

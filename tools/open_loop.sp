@@ -20,7 +20,7 @@ XINT vdd 0 vbp vbpc vcm en test_mode vcm sum vint integrator
 XCHOP 0 bridge_p bridge_n sum vcm chop chop_b chopper
 XBRIDGE 0 drive_p drive_n bridge_p bridge_n wien_bridge
 XZOH vdd 0 vint drive_p drive_n vhold zoh
-XDIV vdd 0 vdd clk en drive_p drive_n chop chop_b fout divider
+XDIV vdd 0 clk en drive_p drive_n chop chop_b fout divider
 
 * top-level decoupling and wires, as in wien_fll
 XDECAP 0 vdd 0 0 sg13_lv_nmos w=50u l=10u ng=5 m=4 ad=8.5p as=8.5p pd=70u ps=70u

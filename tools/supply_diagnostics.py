@@ -43,7 +43,10 @@ def own_rail(netlist, body):
         rail = (ROOT / "tools" / "chop_supply.spice").read_text()
     except OSError as error:
         raise MeasurementError(f"cannot read the rail: {error}") from error
-    return netlist + "\n" + rail, _replace(body, r"^XDIV vdd 0 vdd ", "XCHS vdd 0 vbp vchop chop_supply\nXDIV vdd 0 vchop ")
+    netlist = _replace(netlist, r"^(XC1C chop cp2) vdd ", r"\1 vchop ")
+    netlist = _replace(netlist, r"^(XC2C chop_b cn2) vdd ", r"\1 vchop ")
+    netlist = _replace(netlist, r"^(\.subckt divider vdd vss) ", r"\1 vchop ")
+    return netlist + "\n" + rail, _replace(body, r"^XDIV vdd 0 ", "XCHS vdd 0 vbp vchop chop_supply\nXDIV vdd 0 vchop ")
 
 
 def ideal_switches(netlist, body):

@@ -46,7 +46,7 @@ The chopper, the OTA, the vcm buffer and the bias are simulated from their extra
 | resolution, model_agreement | 5 mK, 0.5 % | | | | not built: the model comes later |
 | logic and flow rows | | | | | not built: the test logic comes later |
 
-The supply row is unmet after three recorded attempts (doc/failures.rst). The largest mechanism is the chopper switches' gate tunnelling current, which flows into the summing node and grows fivefold from 1.08 to 1.32 V with the chop gates at the supply. A shunt-regulated rail for the chop drivers (tools/chop_supply.spice) took the open-loop diagnostics from 2.5 to 1.6 C/V at typ and from 21.5 to 0.33 C/V at fast, but from 0.87 to 1.6 C/V at slow, and with it the loop bench no longer settled at any corner, so it was taken out again. With the circuit as it stands the best figure is about 2.4 C/V at typ (attempt 2, read from the last periods of a supply run that failed its settling check). Over ten mismatch samples at typ with the rail in place (doc/monte_carlo_supply.md) five settled, at 1.0 to 5.8 C/V.
+The supply row is unmet after three recorded attempts (doc/failures.rst). The largest mechanism is the chopper switches' gate tunnelling current, which flows into the summing node and grows fivefold from 1.08 to 1.32 V with the chop gates at the supply. A shunt-regulated rail for the chop drivers (tools/chop_supply.spice) took the open-loop diagnostics from 2.5 to 1.6 C/V at typ and from 21.5 to 0.33 C/V at fast, but from 0.87 to 1.6 C/V at slow, and with it the loop bench no longer settled at any corner, so it was taken out again. The best figure of the supply row so far is about 2.4 C/V at typ (attempt 2, schematic core, read from the last periods of the supply run in the CI run of commit 2d19412, which failed its settling check); in the CI run of 27b8c12 with the extracted core the supply bench gave no settled figure at any corner. Over ten mismatch samples at typ with the rail in place (doc/monte_carlo_supply.md) five settled, at 1.0 to 5.8 C/V.
 
 The OTA as first drawn left the integrator loop 50.5 deg at typ, and only 33.1 deg at 125 C, because the first stage's output n1 carried 97 fF of wiring, 39 fF of it to mir1 and 24 fF to inn. n1 now runs on its own tracks beside a ground track (39 fF, under 2 fF to mir1 and inn), and the compensation capacitor grew from 40 to 44 um a side (2.4 to 2.9 pF). The least margin over the bench's three lock voltages (-40 C, the corner, 125 C) is now 69.8 deg at typ, 69.3 deg at slow and 75.4 deg at fast (extracted), and the least gain 65.8, 70.1 and 60.5 dB. The larger capacitor raised the summing-node impedance by 19% at typ. doc/failures.rst and doc/layout.rst give the figures before and after and the diagnostic runs.
 
