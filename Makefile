@@ -16,7 +16,7 @@ MC_OUT ?= build/monte_carlo_supply
 MC_DOC ?= doc/monte_carlo_supply.md
 MC_SIM = signoff sim signoff/wien_fll.toml supply --corner typ --samples $(SAMPLES) -j $(JOBS) --out $(MC_OUT)
 
-.PHONY: setup test pytest layout netlists signoff sim loop crossed crossed-runs monte-carlo-supply supply-diagnostics clean
+.PHONY: setup test pytest layout netlists signoff sim loop crossed crossed-runs monte-carlo-supply supply-diagnostics lock-trim lock-trim-runs clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -91,6 +91,36 @@ supply-diagnostics:
 	    --out build/diagnostics/$$corner || exit 1; \
 	done
 	$(PYTHON) tools/supply_diagnostics.py --collect build/diagnostics $(DIAGNOSTIC_CORNERS) > doc/supply_diagnostics.md
+
+# The lock and trim rows, outside CI (signoff/long/lock_trim.toml): the lock
+# bench at three temperatures and the trim bench over three mismatch samples,
+# at every corner, the two benches side by side, then the record in doc/.
+# signoff sim exits non-zero while a row is unmet or a run failed, so the
+# exit is kept in each log and the table, which records every run, fails
+# when one gave no figure.
+LONG_CONFIG := signoff/long/lock_trim.toml
+LOCK_JOBS ?= 4
+TRIM_JOBS ?= 5
+LONG_OUT ?= build/lock_trim
+
+lock-trim: netlists
+	rm -rf $(LONG_OUT)
+	mkdir -p $(LONG_OUT)
+	git describe --always --dirty > $(LONG_OUT)/commit
+	$(MAKE) -j2 lock-trim-runs
+	$(PYTHON) tools/lock_trim_table.py $(LONG_OUT) doc/lock_trim.md
+
+lock-trim-runs: $(LONG_OUT)/lock.log $(LONG_OUT)/trim.log
+
+$(LONG_OUT)/lock.log:
+	signoff sim $(LONG_CONFIG) lock --corner typ,slow,fast -j $(LOCK_JOBS) --out $(LONG_OUT)/lock \
+	  > $@.part 2>&1; echo "signoff sim exit $$?" >> $@.part
+	mv $@.part $@
+
+$(LONG_OUT)/trim.log:
+	signoff sim $(LONG_CONFIG) trim --corner typ,slow,fast -j $(TRIM_JOBS) --out $(LONG_OUT)/trim \
+	  > $@.part 2>&1; echo "signoff sim exit $$?" >> $@.part
+	mv $@.part $@
 
 clean:
 	rm -rf build
