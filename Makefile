@@ -105,19 +105,21 @@ LONG_OUT ?= build/lock_trim
 
 lock-trim: netlists
 	rm -rf $(LONG_OUT)
-	mkdir -p $(LONG_OUT)
-	git describe --always --dirty > $(LONG_OUT)/commit
 	$(MAKE) -j2 lock-trim-runs
 	$(PYTHON) tools/lock_trim_table.py $(LONG_OUT) doc/lock_trim.md
 
 lock-trim-runs: $(LONG_OUT)/lock.log $(LONG_OUT)/trim.log
 
 $(LONG_OUT)/lock.log:
+	mkdir -p $(@D)
+	git describe --always --dirty > $(LONG_OUT)/lock.commit
 	signoff sim $(LONG_CONFIG) lock --corner typ,slow,fast -j $(LOCK_JOBS) --out $(LONG_OUT)/lock \
 	  > $@.part 2>&1; echo "signoff sim exit $$?" >> $@.part
 	mv $@.part $@
 
 $(LONG_OUT)/trim.log:
+	mkdir -p $(@D)
+	git describe --always --dirty > $(LONG_OUT)/trim.commit
 	signoff sim $(LONG_CONFIG) trim --corner typ,slow,fast -j $(TRIM_JOBS) --out $(LONG_OUT)/trim \
 	  > $@.part 2>&1; echo "signoff sim exit $$?" >> $@.part
 	mv $@.part $@

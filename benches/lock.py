@@ -97,6 +97,19 @@ def release_figures(run_file, info_file, limit, measure_after=MEASURE_AFTER, win
     }, final.final
 
 
+def from_operating_point(body):
+    """The release deck started from its operating point instead of discharged.
+
+    In test mode the loop is powered and running before the release, and
+    the case is about leaving that state, so it starts from the operating
+    point with en and test_mode high, which converges.
+    """
+    lines = [line for line in body.splitlines() if line.lower().startswith(".tran")]
+    if len(lines) != 1 or not lines[0].rstrip().lower().endswith(" uic"):
+        raise MeasurementError("the release deck must have one .tran line ending in uic")
+    return body.replace(lines[0], lines[0].rstrip()[:-4])
+
+
 def run_case(folder, name, header, netlist, body):
     provided = subckt_names(netlist)
     text = "\n".join(["* lock bench, " + name, header, netlist, kit_cells(body, provided), body])
@@ -120,7 +133,7 @@ def main():
     # at the typical corner and room temperature. Its error is against the
     # final frequency of the enable run, which has the same corner and temperature.
     if os.environ["SIGNOFF_CORNER"] == "typ" and float(os.environ["SIGNOFF_TEMP"]) == 27:
-        body = set_param(set_param(release, "en0", supply), "tm0", supply)
+        body = from_operating_point(set_param(set_param(release, "en0", supply), "tm0", supply))
         test_mode, _ = release_figures(*run_case(folder, "test_mode", header, netlist, body), TRIM_LIMIT)
         print(f"err_test_mode_pct = {error_pct(test_mode['f_150us_khz'] * 1e3, final):.6g}")
         for name in ("vctrl_150us", "preset_v", "vcm_excursion_mv"):

@@ -21,7 +21,12 @@ xh vdd vio en_src tm_src vt_src fout harness
 .csparam tstop={tstop}
 * reltol as in the near-lock decks, so the final windows resolve settling
 .options klu reltol=1e-4
-.tran 5n {tstop}
+
+* Start discharged, as after a long time powered down. With en low nearly
+* every node is held only by leakage, and at the slow corner KLU finds the
+* operating point singular (the OTA's compensation node first, then the
+* VCO's foot); the first microsecond settles what en low drives.
+.tran 5n {tstop} uic
 
 .control
 set numdgt=10

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from wienfll.deck import bench_body, kit_cells, run_and_keep, set_param, set_temperature, signoff_inputs, subckt_names  # noqa: E402
 from wienfll.errors import MeasurementError  # noqa: E402
 from wienfll.near_lock import TRIM_LIMIT, loop_figures, read_info  # noqa: E402
-from wienfll.trim import CHECK_TEMPERATURES, residuals  # noqa: E402
+from wienfll.trim import CHECK_TEMPERATURES, label, residuals  # noqa: E402
 
 LOOP_DECK = ROOT / "benches" / "loop.sp"
 
@@ -34,12 +34,6 @@ SHIFTED = ("vint0", "ha0", "hb0")
 # from 15 C alone, the second stage still left 0.3%).
 STAGE_PERIODS = 5
 STAGES = 3
-
-
-def label(temperature):
-    """A figure-name suffix for a temperature: m40, 42p5, 125."""
-    text = ("m%g" % -temperature) if temperature < 0 else ("%g" % temperature)
-    return text.replace(".", "p")
 
 
 def control_estimate(done, temperature):

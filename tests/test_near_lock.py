@@ -132,3 +132,13 @@ def test_release_run_cut_short_fails(tmp_path):
     (tmp_path / "long.info").write_text(info)
     with pytest.raises(MeasurementError, match="stopped"):
         lock.release_figures(CASES.parent / "lock" / "moved.txt", tmp_path / "long.info", TRIM_LIMIT)
+
+
+def test_test_mode_case_starts_from_its_operating_point():
+    release = Path("benches/release.sp").read_text()
+    body = lock.from_operating_point(release)
+    assert ".tran 5n {tstop}\n" in body and " uic" not in body
+    with pytest.raises(MeasurementError, match="ending in uic"):
+        lock.from_operating_point(body)
+    with pytest.raises(MeasurementError, match="one .tran line"):
+        lock.from_operating_point(release + "\n.tran 5n 1u uic\n")

@@ -16,6 +16,12 @@ TRIM_TEMPERATURES = (-40.0, 42.5, 125.0)
 CHECK_TEMPERATURES = (-40.0, -12.5, 15.0, 42.5, 70.0, 97.5, 125.0)
 
 
+def label(temperature):
+    """A figure-name suffix for a temperature: m40, 42p5, 125."""
+    text = ("m%g" % -temperature) if temperature < 0 else ("%g" % temperature)
+    return text.replace(".", "p")
+
+
 def fit_temperature(periods):
     """Coefficients (c2, c1, c0) of T = c2 p^2 + c1 p + c0 through the trim points.
 
