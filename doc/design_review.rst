@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, each time by reviewers given
-only the requirements and the plan, who worked concrete cases through it by
-hand. The second review took the corrected plan and the measured state of the
-first circuit (R12 to R16). Each finding below is the project's own summary: the case
+The plan went through two reviews before design work. Each started from
+only the requirements and the plan and worked concrete cases through it by
+hand. The second took the corrected plan and the measured state of the first
+circuit (R12 to R16). Each finding below is the project's own summary: the case
 that fails, how bad it is, what the design does about it, and the bench or run
 that shows it. Severity is high where a specification row fails, medium where
 its margin goes, low where only a later part is affected.

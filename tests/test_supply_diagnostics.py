@@ -44,3 +44,38 @@ def test_variant_edit_that_finds_nothing_fails():
     assert ".subckt divider vdd vss vchop clk" in netlist
     assert "XC1C chop cp2 vchop vss" in netlist and "XC2C chop_b cn2 vchop vss" in netlist
     assert ".subckt chop_supply" in netlist
+
+
+def test_retry_tightens_only_the_open_loop_options():
+    deck = Path("tools/open_loop.sp").read_text()
+    retry = diagnostics.tighter(deck)
+    assert ".options klu reltol=5e-5" in retry and ".options klu reltol=1e-4" not in retry
+    with pytest.raises(MeasurementError):
+        diagnostics.tighter(retry)
+
+
+def test_only_a_timestep_failure_is_retried(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(folder, name, text, figures):
+        decks.append((name, text))
+        if len(decks) == 1:
+            raise MeasurementError(failure)
+        (Path(folder) / "waveform.txt").write_text("")
+        return {}
+
+    monkeypatch.setattr(diagnostics, "run_ngspice", fake_run)
+    monkeypatch.setattr(diagnostics, "read_waveform", lambda path: ([0.0], [0.0], [0.0]))
+    monkeypatch.setattr(diagnostics, "error_current", lambda *args: (1e-9, 2e-6))
+    body = Path("tools/open_loop.sp").read_text()
+
+    failure = "ngspice in open_loop: doAnalyses: TRAN:  Timestep too small; time = 3.2e-06"
+    assert diagnostics.one_run(tmp_path / "a", "", "", body, set(), 1.08, 5e5) == (1e-9, 2e-6, True)
+    assert [name for name, _ in decks] == ["open_loop", "open_loop_retry"]
+    assert "reltol=5e-5" in decks[1][1]
+
+    decks.clear()
+    failure = "ngspice in open_loop: Error: no such vector v(xdut.vint)"
+    with pytest.raises(MeasurementError, match="no such vector"):
+        diagnostics.one_run(tmp_path / "b", "", "", body, set(), 1.08, 5e5)
+    assert len(decks) == 1

@@ -28,6 +28,8 @@ STEP = 0.998
 C_INT = 50e-12
 SKIP = 6e-6
 PERIODS = 8
+OPTIONS = ".options klu reltol=1e-4"
+RETRY_OPTIONS = ".options klu reltol=5e-5"
 
 IDEAL_CHOPPER = """.subckt chopper vss bridge_p bridge_n sum ref chop chop_b
 .model ideal_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
@@ -74,14 +76,33 @@ def bridge_frequency(folder, header, netlist, provided):
     return 1e3 * HARMONIC_FACTOR * figures["f0_khz"]
 
 
+def tighter(deck):
+    """The deck at the retry's tighter reltol."""
+    if len(re.findall(re.escape(OPTIONS), deck)) != 1:
+        raise MeasurementError(f"the open-loop deck must set '{OPTIONS}' once")
+    return deck.replace(OPTIONS, RETRY_OPTIONS)
+
+
 def one_run(folder, header, netlist, body, provided, supply, frequency):
+    """Error current and fit residue of one run, and whether it needed the retry.
+
+    A run that ends in 'timestep too small' is run once more at a tighter
+    reltol, which moves the model's evaluation off the point where it failed.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     deck = set_param(set_param(body, "vsup", supply), "fb", round(frequency, 1))
     deck = set_param(deck, "tstop", SKIP + (PERIODS + 2) / frequency)
-    text = "\n".join([f"* open loop, {supply} V, {frequency:.1f} Hz", header, netlist, kit_cells(deck, provided), deck])
-    run_ngspice(folder, "open_loop", text, [])
+    title = f"* open loop, {supply} V, {frequency:.1f} Hz"
+    retried = False
+    try:
+        run_ngspice(folder, "open_loop", "\n".join([title, header, netlist, kit_cells(deck, provided), deck]), [])
+    except MeasurementError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        deck, retried = tighter(deck), True
+        run_ngspice(folder, "open_loop_retry", "\n".join([title, header, netlist, kit_cells(deck, provided), deck]), [])
     time, drive, vint = read_waveform(folder / "waveform.txt")
-    return error_current(time, drive, vint, supply / 2, C_INT, SKIP, PERIODS)
+    return (*error_current(time, drive, vint, supply / 2, C_INT, SKIP, PERIODS), retried)
 
 
 def main():
@@ -110,19 +131,22 @@ def main():
         results = list(pool.map(work, runs))
 
     currents = {(run[0], run[1], run[2]): result for run, result in zip(runs, results)}
-    lines = [f"| Corner | Variant | What is changed | lock at 1.08 V (kHz) | lock at 1.32 V (kHz) | shift (%) | C/V |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | Variant | What is changed | lock at 1.08 V (kHz) | lock at 1.32 V (kHz) | shift (%) | C/V "
+             "| runs retried |",
+             "|---|---|---|---|---|---|---|---|"]
     for name, (about, _) in VARIANTS.items():
-        locks = []
+        locks, retried = [], 0
         for supply in SUPPLIES:
-            (i1, _), (i2, _) = currents[(name, supply, guess)], currents[(name, supply, guess * STEP)]
+            (i1, _, r1), (i2, _, r2) = currents[(name, supply, guess)], currents[(name, supply, guess * STEP)]
             locks.append(zero_frequency(guess, i1, guess * STEP, i2))
+            retried += r1 + r2
         shift = 100 * (locks[1] / locks[0] - 1)
         per_volt = sensitivity(locks[0] / 1e3, locks[1] / 1e3, temperature)
         print(f"shift_pct_{name} = {shift:.5f}")
         print(f"sens_c_per_v_{name} = {per_volt:.4f}")
-        lines.append(f"| {corner} | {name} | {about} | {locks[0] / 1e3:.3f} | {locks[1] / 1e3:.3f} | {shift:+.4f} | {per_volt:.3f} |")
-    worst = max(residue for _, residue in results)
+        lines.append(f"| {corner} | {name} | {about} | {locks[0] / 1e3:.3f} | {locks[1] / 1e3:.3f} | {shift:+.4f} "
+                     f"| {per_volt:.3f} | {retried} of 4 |")
+    worst = max(residue for _, residue, _ in results)
     print(f"fit_residue_max_uv = {1e6 * worst:.3f}")
     (folder / "table.md").write_text("\n".join(lines) + "\n")
 
@@ -134,7 +158,8 @@ def collect(folder, corners):
              "clock in place of the VCO). Diagnostics only: some variants use ideal parts.", "",
              "The lock is where the demodulated current would be zero, from the integrator's slope at two bridge "
              "frequencies. The variant own_rail runs the chop drivers' last stage from the regulated rail that was "
-             "tried and taken out again (doc/failures.rst).", ""]
+             "tried and taken out again (doc/failures.rst). A run that ended in 'timestep too small' was run once "
+             "more at reltol 5e-5 in place of 1e-4, and the table counts those.", ""]
     for corner in corners:
         table = Path(folder) / corner / "spec" / "supply_diagnostics" / corner / "table.md"
         if not table.is_file():
