@@ -641,3 +641,58 @@ With en held low the bias, VCO and divider are off, so there is also no
 drive edge to measure. A loop held in test mode, or by a timer that never
 runs out, would fail the same check, since its integrator reset never ends;
 those two cases were not run.
+
+Powered-down operating point at the slow corner
+-----------------------------------------------
+The lock bench at the slow corner stopped before its first timepoint, at
+-40 and at 27 C, with 'timestep too small' in the transient's operating
+point (this was the 6 s 'stopped or failed' of the slow lock runs in the
+CPU table). With en low the bias is off, and at ss nearly every node of
+the OTA, the VCO and the bridge is held only by leakage. KLU then finds the
+matrix singular: first at the OTA's compensation node cz, the island of
+cz and mc4 behind XRZ, then at rppd's internal node and at the VCO's foot
+as other nodes were given a start. A ``.nodeset`` on the OTA's inner nodes,
+``rshunt=1e15``, ``gmin=1e-11`` and a smaller pivot tolerance each failed
+the same way. The schematic OTA fails too. The sparse solver finds the
+point through its transient operating point, but every transient deck
+keeps KLU. The release deck now starts discharged (``uic``), as after a
+long time powered down, and en low for the first microsecond settles what
+it drives. The test-mode case, where the loop is running before its
+release, still starts from its operating point, which converges. Started
+so, the release deck at the slow corner and -40 C ran past its release.
+
+Restarts kick the bias
+----------------------
+With the extracted core the supply bench gave no settled figure at any
+corner, and the first trim runs (15 C) of three of five mismatch samples
+failed the settling check with steps that changed sign (688305, 688317,
+688310 Hz at slow, seed 1). The frequency of each period after the final
+restart shows why. At typical, restarted from a copy of a settled loop's
+end, it started 170 ppm low, overshot to +46 ppm after five periods and
+fell back with a time constant near 11 us, while the loop's own time
+constant is 3 us. Each restart takes the bias lines (vbp, vbpc, vbn, vref)
+from the operating point, and in the running loop they sit 30 to 60 uV away
+from it. vref moves vcm through the vcm buffer, and the bridge capacitors
+turn the movement of vcm into a current into the summing node. Three runs
+of 30 us from the same copied state at typical (seed 1, 15 C):
+
+=========================================================== ================================
+Restart copies, besides the fourteen nodes of the bench      frequency of the first periods
+=========================================================== ================================
+nothing more                                                  -171, -54, -2, +28, +42, +46 ppm
+OTA tail, mir1, mc4 and cascode gate, vcm buffer n1           -142, -48, +1, +31, +44, +47 ppm
+those and the bias lines vbp, vbpc, vbn and vref              +24, +20, +16, +13, +11, +9 ppm
+=========================================================== ================================
+
+So the copy has to take the bias lines too. That was tried in the
+near-lock decks and taken out again. The first run of a bench has no copy
+to start from, and a plain operating point for the bias lines fails at the
+slow corner (KLU finds it singular, as in the lock bench, and the solver
+cannot be switched inside the deck). Started from generic bias lines
+(1.2 V less 0.46 V for vbp), the loop bench at slow no longer settled: the
+bias was still recovering at the windows (816692, 816434 and 816220 Hz,
+a correction of 0.125%), where the deck as it is settles to 0.0012%. At
+typical it passed only through the noise floor, whose estimate the
+alternating periods of the two hold capacitors (+8, -8, +7, -7 ppm) raise.
+Not mended: the bias lines need a start of their own for the first run,
+for example from an operating point of the bias alone in a command bench.
