@@ -2,6 +2,7 @@
 """Lock bench: frequency 150 us after release against the same run's settled final frequency."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -36,10 +37,10 @@ def error_pct(frequency, final):
     return 100.0 * abs(frequency - final) / final
 
 
-def check_moved(control, preset, supply):
-    """Fail where the control voltage sits within STILL of the preset or of a rail."""
+def check_moved(control, preset, supply, what="its preset"):
+    """Fail where the control voltage sits within STILL of where it was held or of a rail."""
     if abs(control - preset) <= STILL:
-        raise MeasurementError(f"the loop did not move: vctrl {control:.4f} V is within 20 mV of its preset {preset:.4f} V")
+        raise MeasurementError(f"the loop did not move: vctrl {control:.4f} V is within 20 mV of {what} {preset:.4f} V")
     if control <= STILL or control >= supply - STILL:
         raise MeasurementError(f"the loop sits at a rail: vctrl {control:.4f} V")
 
@@ -52,8 +53,12 @@ def frequency_from(edges, start, periods=3):
     return periods / (later[periods] - later[0]), later[0], later[periods]
 
 
-def release_figures(run_file, info_file, limit, measure_after=MEASURE_AFTER, windows_after=WINDOWS_AFTER):
-    """Figures of one release run: frequency 150 us after release, settled final frequency, preset."""
+def release_figures(run_file, info_file, limit, measure_after=MEASURE_AFTER, windows_after=WINDOWS_AFTER, held=None):
+    """Figures of one release run: frequency 150 us after release, settled final frequency, preset.
+
+    The loop must have moved from the control voltage it was held at before
+    the release: the integrator's preset after en, or `held` where given.
+    """
     info = read_info(info_file, ["supply", "trelease", "tstop"])
     columns = read_columns(run_file, [DRIVE, CONTROL, INTEGRATOR, VCM, RESET])
     times = columns["time"]
@@ -68,16 +73,19 @@ def release_figures(run_file, info_file, limit, measure_after=MEASURE_AFTER, win
     falls = falls[falls > release]
     if len(falls) == 0:
         raise MeasurementError("the integrator was never released")
-    held = (times >= falls[0] - PRESET_SPAN) & (times <= falls[0])
-    if np.count_nonzero(held) < 2:
+    before = (times >= falls[0] - PRESET_SPAN) & (times <= falls[0])
+    if np.count_nonzero(before) < 2:
         raise MeasurementError("no points in the microsecond before the release")
-    preset = float(np.trapezoid(columns[INTEGRATOR][held], times[held]) / (times[held][-1] - times[held][0]))
+    preset = float(np.trapezoid(columns[INTEGRATOR][before], times[before]) / (times[before][-1] - times[before][0]))
 
     edges = rising_edges(times, columns[DRIVE], supply / 2)
     frequency, start, end = frequency_from(edges, release + measure_after)
     inside = (times >= start) & (times <= end)
     control = float(np.trapezoid(columns[CONTROL][inside], times[inside]) / (end - start))
-    check_moved(control, preset, supply)
+    if held is None:
+        check_moved(control, preset, supply)
+    else:
+        check_moved(control, held, supply, "vtest")
 
     final = settle(edges[edges >= release + windows_after], limit)
 
@@ -95,6 +103,14 @@ def release_figures(run_file, info_file, limit, measure_after=MEASURE_AFTER, win
         "release_us": 1e6 * (falls[0] - release),
         "vcm_excursion_mv": 1e3 * excursion,
     }, final.final
+
+
+def test_voltage(body):
+    """The vtest source's value in the release deck."""
+    found = re.findall(r"(?im)^vvt\s+vt_src\s+0\s+(\S+)\s*$", body)
+    if len(found) != 1:
+        raise MeasurementError("the release deck must set vvt vt_src 0 to one value")
+    return float(found[0])
 
 
 def from_operating_point(body):
@@ -133,8 +149,15 @@ def main():
     # at the typical corner and room temperature. Its error is against the
     # final frequency of the enable run, which has the same corner and temperature.
     if os.environ["SIGNOFF_CORNER"] == "typ" and float(os.environ["SIGNOFF_TEMP"]) == 27:
+        # In test mode vtest holds the VCO, and the integrator's reset level
+        # lies within 20 mV of the lock at typ (0.571 against 0.552 V), so
+        # the loop proves that it left test mode by moving off vtest.
         body = from_operating_point(set_param(set_param(release, "en0", supply), "tm0", supply))
-        test_mode, _ = release_figures(*run_case(folder, "test_mode", header, netlist, body), TRIM_LIMIT)
+        try:
+            test_mode, _ = release_figures(*run_case(folder, "test_mode", header, netlist, body), TRIM_LIMIT,
+                                           held=test_voltage(body))
+        except MeasurementError as error:
+            raise MeasurementError(f"test-mode case: {error}") from error
         print(f"err_test_mode_pct = {error_pct(test_mode['f_150us_khz'] * 1e3, final):.6g}")
         for name in ("vctrl_150us", "preset_v", "vcm_excursion_mv"):
             print(f"{name}_test_mode = {test_mode[name]:.6g}")

@@ -96,7 +96,7 @@ def test_record_lists_every_run_and_fails_on_a_missing_one(tmp_path):
     assert len(table_rows(text, "| typ | ") + table_rows(text, "| slow | ") + table_rows(text, "| fast | ")) == 18
     assert "| slow | -40 C | | | | | 1 % | | | | failed: no command log: the run did not start |" in text
     assert "Test-mode exit at typ, 27 C: error 2.90e-04 %" in text
-    assert "- 16 of 18 runs gave no figure." in text
+    assert "- 16 of 18 runs failed or gave no figure." in text
     assert "- Worst trim figure: 0.1234 C at fast, sample_2." in text
 
 
@@ -104,3 +104,22 @@ def test_no_commit_file_fails(tmp_path):
     (tmp_path / "lock.commit").write_text("abc1234\n")
     assert lock_trim_table.main([str(tmp_path), str(tmp_path / "record.md")]) == 1
     assert not (tmp_path / "record.md").exists()
+
+
+def test_run_stopped_before_its_figure(tmp_path):
+    folder = place(tmp_path, "trim", "typ_sample_1")
+    (folder / "command.log").write_text("f_khz_15 = 534.902854\nf_corr_pct_15 = 0.000082\n")
+    run = lock_trim_table.read_run(folder, "trim", lock_trim_table.TRIM_FIGURES)
+    assert run.failure == "stopped before its figure, with no error in its log"
+
+
+def test_later_case_that_failed_keeps_the_figures_and_fails(tmp_path):
+    folder = place(tmp_path, "lock", "typ_temp_27", "lock_typ_27.log")
+    (folder / "command.log").write_text((CASES / "lock_typ_27.log").read_text().split("err_test_mode_pct")[0]
+                                        + "lock: test-mode case: the loop did not move\n")
+    run = lock_trim_table.read_run(folder, "lock", lock_trim_table.LOCK_FIGURES, lock_trim_table.TEST_MODE_FIGURES)
+    assert run.failure == "test-mode case: the loop did not move"
+    assert run.figures["err_pct"] == pytest.approx(9.9e-5)
+    row = lock_trim_table.lock_table([run], 1.0)[2]
+    assert row.startswith("| typ | 27 C | 504.741 |") and row.endswith("| failed: test-mode case: the loop did not move |")
+    assert lock_trim_table.worst([run], "err_pct") is None

@@ -142,3 +142,25 @@ def test_test_mode_case_starts_from_its_operating_point():
         lock.from_operating_point(body)
     with pytest.raises(MeasurementError, match="one .tran line"):
         lock.from_operating_point(release + "\n.tran 5n 1u uic\n")
+
+
+def test_test_mode_case_judges_movement_from_vtest():
+    moved = (CASES.parent / "lock" / "moved.txt", CASES.parent / "lock" / "moved.info", TRIM_LIMIT)
+    # vctrl ends at 0.45 V: 0.6 V is far from it, 0.46 V is not, whatever the preset
+    figures, _ = lock.release_figures(*moved, measure_after=30e-6, windows_after=4e-6, held=0.6)
+    assert figures["preset_v"] == pytest.approx(0.56)
+    with pytest.raises(MeasurementError, match="within 20 mV of vtest 0.4600 V"):
+        lock.release_figures(*moved, measure_after=30e-6, windows_after=4e-6, held=0.46)
+    # the en case still judges movement from the preset
+    held = (CASES.parent / "lock" / "held.txt", CASES.parent / "lock" / "held.info", TRIM_LIMIT)
+    with pytest.raises(MeasurementError, match="did not move"):
+        lock.release_figures(*held, measure_after=30e-6, windows_after=4e-6)
+
+
+def test_vtest_is_read_from_the_release_deck():
+    release = Path("benches/release.sp").read_text()
+    assert lock.test_voltage(release) == pytest.approx(0.6)
+    with pytest.raises(MeasurementError, match="vvt"):
+        lock.test_voltage(release.replace("vvt vt_src 0 0.6", "vvt vt_src 0 pwl(0 0.6)"))
+    with pytest.raises(MeasurementError, match="vvt"):
+        lock.test_voltage(release + "\nvvt vt_src 0 0.7\n")

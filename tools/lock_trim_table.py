@@ -58,7 +58,7 @@ def bench_reason(text, bench):
     if said:
         return said[-1][len(bench) + 2:].strip()[:240]
     errors = [line.strip() for line in text.splitlines() if re.search(r"\berror\b|traceback", line, re.I)]
-    return errors[0][:240] if errors else "no figure and no reason in its log"
+    return errors[0][:240] if errors else "stopped before its figure, with no error in its log"
 
 
 def read_run(folder, bench, names, optional=()):
@@ -80,7 +80,9 @@ def read_run(folder, bench, names, optional=()):
             figures.update(parse_figures(text, [name]))
         except MeasurementError:
             pass
-    return Run(corner, point, figures)
+    # a bench that printed its figures and then failed a later case
+    said = [line for line in text.splitlines() if line.startswith(f"{bench}: ")]
+    return Run(corner, point, figures, said[-1][len(bench) + 2:].strip()[:240] if said else "")
 
 
 def console_status(path):
@@ -120,13 +122,14 @@ def lock_table(runs, limit):
     ]
     for run in runs:
         temperature = run.point.replace("temp_", "") + " C"
-        if run.failure:
+        f = run.figures
+        if not f:
             lines.append(f"| {run.corner} | {temperature} | | | | | {limit:g} % | | | | failed: {run.failure} |")
             continue
-        f = run.figures
+        result = f"failed: {run.failure}" if run.failure else verdict(f["err_pct"], limit)
         lines.append(f"| {run.corner} | {temperature} | {f['f_150us_khz']:.3f} | {f['f_final_khz']:.3f} | "
                      f"{f['f_corr_pct']:.5f} | {f['err_pct']:.2e} | {limit:g} % | {f['vctrl_150us']:.4f} | "
-                     f"{f['preset_v']:.4f} | {f['release_us']:.1f} | {verdict(f['err_pct'], limit)} |")
+                     f"{f['preset_v']:.4f} | {f['release_us']:.1f} | {result} |")
     return lines
 
 
@@ -204,7 +207,7 @@ def record(results, command):
         top = worst(runs, name)
         if top:
             lines.append(f"- Worst {label} figure: {top.figures[name]:.4g} {unit} at {top.corner}, {top.point}.")
-    lines.append(f"- {len(failed)} of {len(locks) + len(trims)} runs gave no figure.")
+    lines.append(f"- {len(failed)} of {len(locks) + len(trims)} runs failed or gave no figure.")
     return "\n".join(lines) + "\n", len(failed)
 
 
@@ -220,7 +223,7 @@ def main(argv=None):
         print(f"lock_trim_table: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(text)
-    print(f"wrote {args.out}; {failed} runs gave no figure")
+    print(f"wrote {args.out}; {failed} runs failed or gave no figure")
     return 1 if failed else 0
 
 
