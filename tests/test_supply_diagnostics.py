@@ -74,6 +74,13 @@ def test_only_a_timestep_failure_is_retried(tmp_path, monkeypatch):
     assert [name for name, _ in decks] == ["open_loop", "open_loop_retry"]
     assert "reltol=5e-5" in decks[1][1]
 
+    # ngspice's exit status alone, with the reason in its log
+    decks.clear()
+    failure = "ngspice failed in open_loop (exit 1)"
+    (tmp_path / "c").mkdir()
+    (tmp_path / "c" / "open_loop.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 3.2e-06\n")
+    assert diagnostics.one_run(tmp_path / "c", "", "", body, set(), 1.08, 5e5) == (1e-9, 2e-6, True)
+
     decks.clear()
     failure = "ngspice in open_loop: Error: no such vector v(xdut.vint)"
     with pytest.raises(MeasurementError, match="no such vector"):

@@ -97,7 +97,9 @@ def one_run(folder, header, netlist, body, provided, supply, frequency):
     try:
         run_ngspice(folder, "open_loop", "\n".join([title, header, netlist, kit_cells(deck, provided), deck]), [])
     except MeasurementError as error:
-        if "timestep too small" not in str(error).lower():
+        log = folder / "open_loop.log"
+        said = str(error) + (log.read_text(errors="replace") if log.is_file() else "")
+        if "timestep too small" not in said.lower():
             raise
         deck, retried = tighter(deck), True
         run_ngspice(folder, "open_loop_retry", "\n".join([title, header, netlist, kit_cells(deck, provided), deck]), [])
