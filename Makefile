@@ -86,6 +86,9 @@ DIAGNOSTIC_CORNERS ?= typ slow fast
 
 # each corner in its own folder, since a signoff sim empties its folder first
 supply-diagnostics:
+	rm -rf build/diagnostics
+	mkdir -p build/diagnostics
+	git describe --always --dirty > build/diagnostics/commit
 	for corner in $(DIAGNOSTIC_CORNERS); do \
 	  signoff sim tools/diagnostics.toml supply_diagnostics --corner $$corner --schematic \
 	    --out build/diagnostics/$$corner || exit 1; \

@@ -80,7 +80,9 @@ The near-lock benches find their own lock. A coarse run of 20 us from a generic 
 
 ## Simulation time
 
-A microsecond of the whole loop costs 4 to 10 s of CPU alone (6.2 at typ, 10.3 at slow, 4.3 at fast, loop bench, measured on the circuit before the integrator change; the new integrator was not timed alone) with the options that run it to the end (gear, reltol 2e-4, chgtol 1e-16, and `klu` in every transient deck), and the near-lock decks tighten reltol to 1e-4 for their windows. The VCO's ramps take about 70% of the timepoints (doc/failures.rst). CI runs eight or more single-thread jobs at once, which about doubles each run's time. So the lock bench (nine runs of 157 us from en, 18 to 26 CPU minutes each alone) and the trim bench (seven settled runs a sample, about 50 CPU minutes a sample at typ, nine samples) do not fit CI's budget. Both run in CI with a 3-minute limit and stay on the pending list. The lock bench ran outside CI at typ (`signoff sim signoff/wien_fll.toml lock --corner typ`, schematic): 6.8e-6 % at -40 C, 7.4e-5 % at 27 C (2.9e-4 % after a test-mode exit) and 1.3e-3 % at 125 C against the 1 % row, released 24 to 31 us after en.
+A microsecond of the whole loop costs 4 to 10 s of CPU alone (6.2 at typ, 10.3 at slow, 4.3 at fast, loop bench, measured on the circuit before the integrator change; the new integrator was not timed alone) with the options that run it to the end (gear, reltol 2e-4, chgtol 1e-16, and `klu` in every transient deck), and the near-lock decks tighten reltol to 1e-4 for their windows. The VCO's ramps take about 70% of the timepoints (doc/failures.rst). CI runs eight or more single-thread jobs at once, which about doubles each run's time, and with twelve at once it took 26 to 36 s of CPU per simulated us at typ.
+
+So the lock bench (nine runs of 157 us from en, and a second run at typ and 27 C for the test-mode exit) and the trim bench (seven settled runs a sample, nine samples) do not fit CI's budget, and CI does not run them. They have a configuration of their own, signoff/long/lock_trim.toml, with the loop configuration's corners, rows, cells and options and time limits set by their runs' need, and `make lock-trim` runs both at every corner and writes doc/lock_trim.md with tools/lock_trim_table.py. Their rows stay on the pending list with the figures of that record.
 
 The extracted core costs about 30% more. The loop bench at typ took 585 s of CPU for 63.8 us on the extracted core (9.2 s per us) against 415 s for 58.5 us (7.1 s per us) in a schematic run made beside it with `--schematic`, both with four to seven other single-thread jobs on the machine. Magic's own netlists keep every finger as a transistor (192 in the chopper alone) and took 1381 s for 62.4 us (22.1 s per us), so the loop simulates them with their parallel fingers merged (`make netlists`, doc/layout.rst). What the merged core still adds is mostly the bias's 96 resistor segments.
 
@@ -142,6 +144,8 @@ On a fresh machine of this kind (ngspice, the IHP kit under /opt/pdk and signoff
 
 Its first run (schematic, commit 1097ccb) found two rows missed. The OTA gain at ff_low is 59.8 dB, because at 1.08 V the loop locks at 0.357 V (0.420 V at the fast corner) and the gain falls as the output moves down. The phase margin at ff_bcs is 45.4 deg, with the integrator loop crossing over at 15.9 MHz (10.7 MHz at the fast corner). We think this is because the crossover follows gm1/C_int, which the bcs bias resistor and MIM capacitors both raise, while the second stage's pole does not follow. Four runs gave no figures. The loop bench at ff_low lost a measure in its estimate stage, because the coarse run from the generic 0.55 V start overshot the lock (started at 0.36 V by hand, `--at vstart=0.36`, it locks at 308.30 kHz). The ota_ac bench at ss_wcs lost its 0.3 V VCO point at -40 C, and the vco bench failed its operating point at ss_high and stalled at ss_wcs. The whole loop locked at the other three crossings.
 
+`make lock-trim` runs the lock bench at -40, 27 and 125 C and the trim bench over three mismatch samples at typ, slow and fast, the two side by side (`LOCK_JOBS` 4 and `TRIM_JOBS` 5 runs at once), on the extracted core. tools/lock_trim_table.py then writes doc/lock_trim.md with a row for every run, its figures or the reason it gave none, and the commit of each bench's runs. The target fails after writing the record when a run failed or gave no figure. On a shared machine the lock runs took 40 to 90 minutes each, and a trim sample would take two to three hours.
+
 `make monte-carlo-supply` runs the supply bench at typ over ten mismatch samples (`signoff sim signoff/wien_fll.toml supply --corner typ --samples 10`) and writes doc/monte_carlo_supply.md with tools/monte_carlo_supply.py. The record has a row for every sample, with its seed, both locked frequencies and the sensitivity, or the reason from its post log where it did not settle, followed by the mean, sigma and worst of the settled samples and the count of failures. signoff numbers the samples 1 to N and seeds each with its own number, so a rerun draws the same circuits, and leaves each run in build/monte_carlo_supply/spec/supply/typ_sample_N. The supply_sensitivity row has no samples of its own, so the same command also runs typ without mismatch, which the record quotes. `SAMPLES` sets the count (signoff draws at least two) and `JOBS` the runs at once (3). A sample took 19 CPU minutes at typ (141 us simulated), so the whole record costs about 3.5 CPU hours. The target fails after writing the record when any sample did not settle. The ten-sample record on commit 69af940 (schematic core, chop drivers on the regulated rail that was later taken out) has five samples that settled, at 1.0 to 5.8 C/V (mean 2.9 C/V), and five that failed the bench's settling check.
 
 ## Layout of the repository
@@ -152,7 +156,7 @@ Its first run (schematic, commit 1097ccb) found two rows missed. The OTA gain at
 | benches/ | ngspice benches, the Python command benches (ota_ac, lock, trim) and the settled-figure post script |
 | wienfll/ | measurement code: figures, deck assembly, settling, lock estimate, the trim fit |
 | tests/ | pytest tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | the sign-off configurations (the loop, and each drawn block), the locked limits and the pending list; crossed/ holds the crossed corners, which only `make crossed` runs |
+| signoff/ | the sign-off configurations (the loop, and each drawn block), the locked limits and the pending list; crossed/ holds the crossed corners and long/ the lock and trim benches, which only `make crossed` and `make lock-trim` run |
 | layout/ | the klayout.db script that draws the chopper, OTA, vcm buffer and bias from the kit's PCells (`make layout`), and its picture script |
-| tools/ | the CPU table of a sign-off run, the supply diagnostics, the crossed-corner table, the record of the supply bench over mismatch samples and the finger merger for the extracted netlists |
-| doc/ | design review, design failures, layout, supply diagnostics, crossed corners, supply over mismatch |
+| tools/ | the CPU table of a sign-off run, the supply diagnostics, the crossed-corner table, the records of the supply bench over mismatch samples and of the lock and trim benches, and the finger merger for the extracted netlists |
+| doc/ | design review, design failures, layout, supply diagnostics, crossed corners, supply over mismatch, lock and trim |
