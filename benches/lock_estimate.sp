@@ -40,13 +40,26 @@ let f0_khz = f0/1e3
 print f0_khz
 
 * VCO frequency over two periods after it has started
-foreach vt 0.3 0.5 0.7 0.9
-  alter vtune dc=$vt
-  tran 5n 9u
+* At 0.3 V the slow corner's ring runs near its current floor when cold
+* (a single edge from 3 to 9 us at ss, 1.08 V, -40 C with the wcs capacitors),
+* so that point runs long enough for three edges down to about 150 kHz.
+* The points live in the constant plot, so they outlive each run.
+setplot const
+compose tunes values 0.3 0.5 0.7 0.9
+compose stops values 30u 9u 9u 9u
+let k = 0
+let vt = 0
+let tstop = 0
+while const.k < length(tunes)
+  let const.vt = tunes[const.k]
+  let const.tstop = stops[const.k]
+  alter vtune dc=$&const.vt
+  tran 5n $&const.tstop
   meas tran ta when v(clk)=$half rise=1 td=3u
   meas tran tb when v(clk)=$half rise=3 td=3u
   let fvco_khz = 2e-3/(tb - ta)
-  echo "tune $vt" $&fvco_khz
+  echo "tune $&const.vt" $&fvco_khz
+  let const.k = const.k + 1
 end
 .endc
 .end

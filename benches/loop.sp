@@ -6,10 +6,11 @@ Wien-bridge FLL, whole circuit settled near its own lock
 .param supply2 = {vdd}
 .param vrun = {vdd}
 
-* estimate: a coarse run from a generic start, then up to two short stages
-.param stages = 3
+* estimate: a coarse run from a generic start, then up to three short stages
+* of three windows and two periods spare
+.param stages = 4
 .param tcoarse = 20u
-.param stage_periods = 5
+.param spare_periods = 2
 .param vstart = 0.55
 
 * settling limit and window length for the figures

@@ -1,6 +1,6 @@
 * Whole loop run near its own lock: estimate stages, then the settled run.
 * The deck that includes this sets runs, supply1, supply2, stages, tcoarse,
-* stage_periods, accuracy, periods and the presets below.
+* spare_periods, accuracy, periods and the presets below.
 .include benches/harness.spice
 
 vsup vdd 0 {vrun}
@@ -40,7 +40,7 @@ xh vdd vio en_src tm_src vt_src fout harness
 .csparam supply2={supply2}
 .csparam stages={stages}
 .csparam tcoarse={tcoarse}
-.csparam stage_periods={stage_periods}
+.csparam spare_periods={spare_periods}
 .csparam accuracy={accuracy}
 .csparam periods={periods}
 * At the project's reltol of 2e-4 the loop's period scatters by up to 2.8e-5
@@ -54,6 +54,14 @@ set numdgt=10
 set wr_singlescale
 set wr_vecnames
 
+* estimate limits
+* A window ratio above trust leaves the extrapolation to a small difference
+* of two steps, so the estimate goes at most trust/(1 - trust) = 4 steps on
+* and the next stage measures again over longer windows.
+let trust = 0.8
+let window_most = 4
+let margin = 1.1
+
 * Vectors that outlive a run must be made before the first one, in the
 * constant plot.
 let n_run = 0
@@ -63,6 +71,7 @@ let is_final = 0
 let is_done = 0
 let t_length = 0
 let t_period = 0
+let n_window = 1
 let e_miss = 0
 let t_tau = 0
 let v_estimate = 0
@@ -78,9 +87,10 @@ while const.n_run < runs
   let const.n_stage = 0
   let const.is_final = 0
   let const.is_done = 0
+  let const.n_window = 1
   let const.t_length = tcoarse
   if const.n_run > 0
-    let const.t_length = stage_periods*const.t_period
+    let const.t_length = (3 + spare_periods)*margin*const.t_period
   end
 
   * estimate stages, then the settled run
@@ -97,33 +107,55 @@ while const.n_run < runs
       end
     end
 
-    * the last three whole periods, walking back from the end
-    meas tran c3 when v(xh.xdut.drive_p)=half rise=LAST
-    let before = c3 - 10n
-    meas tran c2 when v(xh.xdut.drive_p)=half rise=LAST to=$&before
-    let before = c2 - 10n
-    meas tran c1 when v(xh.xdut.drive_p)=half rise=LAST to=$&before
-    let before = c1 - 10n
-    meas tran c0 when v(xh.xdut.drive_p)=half rise=LAST to=$&before
+    * the last 3 n_window + 1 rising drive edges, walking back from the end
+    let n_edges = 3*const.n_window + 1
+    let edges = vector(n_edges)
+    let k = n_edges - 1
+    meas tran edge when v(xh.xdut.drive_p)=half rise=LAST
+    let edges[k] = edge
+    while k > 0
+      let before = edges[k] - 10n
+      meas tran edge when v(xh.xdut.drive_p)=half rise=LAST to=$&before
+      let k = k - 1
+      let edges[k] = edge
+    end
+
+    * three windows of n_window periods, and the last period alone
+    let index = const.n_window
+    let c1 = edges[index]
+    let index = 2*const.n_window
+    let c2 = edges[index]
+    let index = n_edges - 2
+    let c_last = edges[index]
+    let index = n_edges - 1
+    let c3 = edges[index]
+    let c0 = edges[0]
     meas tran v1 avg v(xh.xdut.vctrl) from=$&c0 to=$&c1
     meas tran v2 avg v(xh.xdut.vctrl) from=$&c1 to=$&c2
     meas tran v3 avg v(xh.xdut.vctrl) from=$&c2 to=$&c3
-    let f1 = 1/(c1 - c0)
-    let f2 = 1/(c2 - c1)
-    let f3 = 1/(c3 - c2)
+    meas tran v_last avg v(xh.xdut.vctrl) from=$&c_last to=$&c3
+    let f1 = const.n_window/(c1 - c0)
+    let f2 = const.n_window/(c2 - c1)
+    let f3 = const.n_window/(c3 - c2)
 
     * A first-order loop approaches lock geometrically, so the limit of the
     * three means (Aitken) estimates the control voltage at lock. Where the
-    * steps do not shrink, the last mean is the best guess.
-    let vest = v3
+    * steps change sign, the last mean is the best guess.
     let ratio = 0.9
     if abs(v2 - v1) > 1e-6
       let ratio = (v3 - v2)/(v2 - v1)
     end
+    let trusted = 0
+    let reach = trust
     if ratio > 0
-      if ratio < 0.95
-        let vest = v3 + (v3 - v2)*ratio/(1 - ratio)
+      if ratio < trust
+        let trusted = 1
+        let reach = ratio
       end
+    end
+    let vest = v3
+    if ratio > 0
+      let vest = v3 + (v3 - v2)*reach/(1 - reach)
     end
     if ratio > 0.95
       let ratio = 0.95
@@ -136,34 +168,71 @@ while const.n_run < runs
     if abs(f2 - f1) > 0
       let fratio = (f3 - f2)/(f2 - f1)
     end
+    let freach = trust
+    if fratio < trust
+      let freach = fratio
+    end
     if fratio > 0
-      if fratio < 0.95
-        let fest = f3 + (f3 - f2)*fratio/(1 - fratio)
+      let fest = f3 + (f3 - f2)*freach/(1 - freach)
+    end
+
+    * The next stage holds its windows at the slower of the last and the
+    * estimated frequency, with a tenth spare. After a capped estimate the
+    * loop may go on to twice the capped correction, so that bounds it.
+    let f_slow = f3
+    if fest < f_slow
+      let f_slow = fest
+    end
+    if trusted < 1
+      let f_far = f3 + 2*(fest - f3)
+      if f_far < f_slow
+        let f_slow = f_far
+      end
+      if f_slow < f3/2
+        let f_slow = f3/2
       end
     end
-    let shift = vest - v3
-    let const.t_period = c3 - c2
+    let shift = vest - v_last
+    let const.t_period = 1/f_slow
 
     * Where to go next. The estimate misses lock by 0.1 to 0.16 of its own
     * correction on this loop (measured at typ and fast from a generic
-    * start), and a third is allowed. A further stage pays where the miss
-    * is still ten times the accuracy: it costs about two time constants
-    * and cuts the miss some thirty times.
+    * start), and a third is allowed. A capped estimate may miss by all of
+    * it. A further stage pays where the miss is still ten times the
+    * accuracy: it costs about two time constants and cuts the miss some
+    * thirty times.
     if const.is_final > 0
       let const.is_done = 1
       let shift = 0
     else
       let const.e_miss = abs(fest - f3)/f3/3
+      if trusted < 1
+        let const.e_miss = abs(fest - f3)/f3
+      end
       let const.t_tau = (c3 - c2)/ln(1/ratio)
       let const.v_estimate = vest
       let const.f_estimate = fest
       let const.n_stage = const.n_stage + 1
-      print const.n_stage const.v_estimate const.f_estimate const.e_miss const.t_tau
-      let const.t_length = stage_periods*const.t_period
+      print const.n_stage const.n_window const.v_estimate const.f_estimate const.e_miss const.t_tau trusted
+
+      * windows long enough that the steps shrink by trust or more
+      let const.n_window = ceil(const.n_window*ln(trust)/ln(ratio))
+      if const.n_window > window_most
+        let const.n_window = window_most
+      end
+      if const.n_window < 1
+        let const.n_window = 1
+      end
+      let const.t_length = (3*const.n_window + spare_periods)*margin*const.t_period
       let const.is_final = 1
-      if const.e_miss > 10*accuracy
-        if const.n_stage < stages
+      if const.n_stage < stages
+        if const.e_miss > 10*accuracy
           let const.is_final = 0
+        end
+        if trusted < 1
+          if const.e_miss > accuracy
+            let const.is_final = 0
+          end
         end
       end
       if const.is_final > 0
@@ -172,15 +241,15 @@ while const.n_run < runs
           let const.t_settle = const.t_tau*ln(const.e_miss/accuracy)
         end
         * tau ln(miss/accuracy) to settle, then three windows of whole
-        * periods, and two periods spare for the first after the start
-        let const.t_length = const.t_settle + (3*periods + 2)*const.t_period
+        * periods, and the spare periods for the first after the start
+        let const.t_length = const.t_settle + (3*periods + spare_periods)*const.t_period
       end
     end
 
     * Restart from the state just after the second-last rising drive edge,
-    * with the integrator and the hold moved onto the estimate. v3 is the
+    * with the integrator and the hold moved onto the estimate. v_last is the
     * held level over the period that starts there.
-    let tcopy = c2 + 2n
+    let tcopy = c_last + 2n
     meas tran vint_copy find v(xh.xdut.vint) at=$&tcopy
     meas tran ha_copy find v(xh.xdut.xzoh.ha) at=$&tcopy
     meas tran hb_copy find v(xh.xdut.xzoh.hb) at=$&tcopy
@@ -228,7 +297,7 @@ while const.n_run < runs
   echo "period $&const.t_period" >> $info
   echo "tau $&const.t_tau" >> $info
   echo "simulated $&const.t_total" >> $info
-  echo "end_vctrl $&v3" >> $info
+  echo "end_vctrl $&v_last" >> $info
   echo "end_vint $&vint_copy" >> $info
   echo "end_ha $&ha_copy" >> $info
   echo "end_hb $&hb_copy" >> $info

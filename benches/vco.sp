@@ -4,8 +4,8 @@ VCO characterisation, frequency against vctrl with the divider flops as load
 vsup vdd 0 {vdd}
 vvco vdd_vco 0 {vdd}
 
-* enable through a kit inverter, released at 50 ns
-ven en_n 0 pwl(0 {vdd} 50n {vdd} 52n 0)
+* enable through a kit inverter, released at 1 us
+ven en_n 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 xen en en_n vdd 0 sg13g2_inv_1
 xcwen en 0 cparasitic c=10f
 
@@ -33,9 +33,9 @@ let failures = 0
 
 * each point: vctrl, settling time before the measure, periods measured, stop time
 compose points  values 0     0.3   0.45  0.55  0.6   0.65  0.75  0.9   1.2
-compose settle  values 2u    1u    1u    1u    1u    1u    1u    1u    1u
+compose settle  values 3u    2u    2u    2u    2u    2u    2u    2u    2u
 compose periods values 1     3     5     5     5     5     5     5     5
-compose stops   values 20u   14u   8u    6u    6u    6u    6u    5u    5u
+compose stops   values 21u   15u   9u    7u    7u    7u    7u    6u    6u
 let npoints = length(points)
 let freq = vector(npoints)
 let power = vector(npoints)
@@ -48,7 +48,12 @@ while k < npoints
   let tsettle = settle[k]
   let nper = periods[k]
   let tstop = stops[k]
-  tran 2n $&tstop 0 2n
+  * Start discharged. With en low the ring's inner nodes and the foot are
+  * held only by leakage, and at ss and -40 C KLU finds that operating point
+  * singular (the foot first), which failed the run at 1.32 V and stalled
+  * it at 1.08 V. The microsecond before the release settles what en low
+  * drives, and the off current is taken over its second half.
+  tran 2n $&tstop 0 2n uic
   let half = supply/2
   let last = nper + 1
   let t1 = -1
@@ -56,8 +61,8 @@ while k < npoints
   meas tran t1 when v(out)=$&half rise=1 td=$&tsettle
   meas tran t2 when v(out)=$&half rise=$&last td=$&tsettle
   if k = 0
-    meas tran ioff avg i(vvco) from=10n to=45n
-    meas tran vout_off avg v(out) from=10n to=45n
+    meas tran ioff avg i(vvco) from=0.5u to=0.95u
+    meas tran vout_off avg v(out) from=0.5u to=0.95u
     let disabled[0] = -ioff*1e9
     let disabled[1] = vout_off
   end

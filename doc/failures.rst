@@ -641,3 +641,63 @@ With en held low the bias, VCO and divider are off, so there is also no
 drive edge to measure. A loop held in test mode, or by a timer that never
 runs out, would fail the same check, since its integrator reset never ends;
 those two cases were not run.
+
+Near-lock estimate overshot from the generic start
+--------------------------------------------------
+The loop bench at ff_low (ff, 1.08 V, 125 C) stopped with "the measure c0,
+v1 found nothing", and the supply bench failed the same way at the fast
+corner in CI, whose first run is at 1.08 V. From the generic 0.55 V start
+the loop at 1.08 V approaches its lock (0.357 V) with a time constant near
+30 us, twelve bridge periods. The last three one-period windows of the
+20 us coarse run held 0.4540, 0.4412 and 0.4295 V, a step ratio of 0.917,
+and the Aitken limit went eleven steps on, to 0.300 V, 57 mV past the lock.
+The next stage was five of the coarse run's last periods long (12.9 us),
+but from 0.300 V the loop ran at about 270 kHz with 3.6 to 3.7 us periods,
+so the stage held three rising edges where the estimate needs four. At a
+ratio that near one the limit rests on a small difference of two steps,
+and the approach from far away is not geometric anyway: the loop's rate
+rises as it nears lock.
+
+The shared estimate stage in benches/near_lock.spice now trusts the limit
+only where the steps shrink by 0.8 a window or faster. Otherwise it goes
+at most four steps on and measures again, over windows of as many periods
+as bring the ratio to 0.8 (at most four). Each stage is timed by the
+slower of the last and the estimated frequency with a tenth spare, and by
+twice the correction after a capped estimate, since the loop may go on
+past it. The loop and supply benches allow up to four stages. At ff_low
+(``signoff sim signoff/crossed/crossed_corners.toml loop --corner ff_low``,
+extracted core) the coarse estimate stopped at 0.3826 V, a stage of
+three-period windows gave 0.3565 V and a third 0.35667 V, and the loop
+settled at 308.38 kHz (correction 0.0008%, start 0.010 mV from the
+locked mean) after 136.6 us of simulated time. Before, the run gave no
+figure; started by hand at 0.36 V it had locked at 308.30 kHz on the
+schematic core.
+
+Lock estimate lost its cold 0.3 V point
+---------------------------------------
+The ota_ac bench at ss_wcs (ss, 1.08 V, -40 C, passives wcs) stopped in
+its lock estimate at -40 C. The VCO ran at 394 kHz at 0.3 V there, and the
+9 us run held only one rising edge after 3 us, so the measure of the third
+edge failed. The deck then printed the point without a frequency, as
+tuning_points expects, but ngspice's error line for the failed measure
+voids the run in run_ngspice. The 0.3 V point of benches/lock_estimate.sp
+now runs 30 us, which holds three edges down to about 150 kHz. The bench
+then gave 0.6934 V, 78.43 dB and 94.4 deg at ss_wcs and -40 C (extracted).
+
+VCO bench operating point with en low
+-------------------------------------
+The vco bench failed its operating point at ss_high (ss, 1.32 V, -40 C)
+and stalled until its 15-minute limit at ss_wcs. Each point's run starts
+with en low, when the ring's inner nodes and the current source's foot
+are held only by leakage. At ss and -40 C KLU finds that operating point
+singular ("singular matrix: check node xdut.foot"), and gmin and source
+stepping fail. At ss_high the transient operating point rescued the first
+point but not the third. KLU stays, as in every transient deck. Each point
+now starts discharged (``uic``), and en is released at 1 us in place of
+50 ns, so that the off current still comes from a settled circuit. Over
+10 to 45 ns after a discharged start it read 1.74 nA at ss_high, against
+0.18 nA from the operating point; over 0.5 to 0.95 us it reads 0.106 nA
+at ss_wcs and at the slow corner. The first point at ss_high, which had
+passed before, gave 0.4519 MHz then and 0.4520 MHz now, and the bench
+runs to its end at ss_high, ss_wcs and the slow corner. We did not rerun
+the old bench at ss_wcs, so its stall is taken to have the same cause.

@@ -93,3 +93,17 @@ def test_rows_at_named_corners_have_no_limit_at_a_crossing():
     checks = crossed_table.all_checks(CONFIGS, ["loop"])
     assert [(check.figure, check.row, check.limit()) for check in checks] == [("f_drive_khz", "f_lock", "250 to 1000 kHz")]
     assert "power_uw" in [check.figure for check in crossed_table.shown_figures(["loop"])]
+
+
+def test_table_names_the_extracted_blocks():
+    text = crossed_table.source(Path("signoff/crossed/crossed_corners.toml"))
+    assert text.startswith("The chopper, ota, vcm_buffer and bias are simulated from their extracted layouts")
+    assert crossed_table.source(CASES / "config.toml") == "Every figure is from the schematic with estimated wire loads."
+
+
+def test_garbled_config_fails(tmp_path):
+    (tmp_path / "garbled.toml").write_text("[[cell]\nname = ")
+    with pytest.raises(MeasurementError, match="cannot read"):
+        crossed_table.source(tmp_path / "garbled.toml")
+    with pytest.raises(MeasurementError, match="cannot read"):
+        crossed_table.source(tmp_path / "missing.toml")

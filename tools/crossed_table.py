@@ -173,6 +173,16 @@ def benches_of(config):
     return [bench["name"] for bench in read_toml(config).get("bench", [])]
 
 
+def source(config):
+    """Which netlist each block was simulated from, as the configuration's [[cell]] entries say."""
+    drawn = [entry["name"] for entry in read_toml(config).get("cell", []) if entry.get("extracted")]
+    if not drawn:
+        return "Every figure is from the schematic with estimated wire loads."
+    names = drawn[0] if len(drawn) == 1 else ", ".join(drawn[:-1]) + " and " + drawn[-1]
+    return (f"The {names} are simulated from their extracted layouts (capacitance only, parallel fingers "
+            "merged, `make netlists`), the other blocks from their schematics.")
+
+
 def cell(text):
     return " ".join(str(text).split()).replace("|", r"\|")
 
@@ -190,7 +200,7 @@ def table(results, config, configs, commit=""):
         "command leaves in build/crossed, so edit the script, not the file.",
         "",
         f"Each bench ran once at each crossing of {name} through `signoff sim CONFIG BENCH --corner CROSSING`. "
-        "Every figure is from the schematic with estimated wire loads. Limits are those of the rows in signoff/*.toml "
+        f"{source(config)} Limits are those of the rows in signoff/*.toml "
         "that hold at every corner. The two VCO checks are this table's own: the tuning must rise at every point, "
         "and lock_v, the control voltage at which the vco bench's tuning reaches four times zterm's fb_khz at the same "
         "crossing, must lie in 0.3 to 0.9 V. The ota_ac minima are over -40, 125 C and the crossing's own temperature.",

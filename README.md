@@ -76,7 +76,7 @@ The lock estimate of benches/lock_estimate.sp (the bridge's phase zero times 1.0
 
 Every figure of the loop, supply, lock and trim benches is a settled one. `wienfll/settle.py` cuts the end of a run into three equal windows of whole bridge periods (four, six for supply), from the rising edges of the drive. The steps between their frequencies must shrink with a ratio between 0 and 0.9, the final frequency is extrapolated geometrically, and the run fails when that moves the last window by more than 0.006% (loop, lock, trim) or 0.003% (supply). Steps within four standard deviations of the run's own period scatter, and never below a tenth of the limit, count as settled, and a run too noisy for its limit fails. Each bench prints its correction as `f_corr_pct`. These decks run at reltol 1e-4, since at 2e-4 the period scatters by up to 2.8e-5 at typical.
 
-The near-lock benches find their own lock. A coarse run of 20 us from a generic 0.55 V start gives three one-period means of the control voltage, whose Aitken limit is the estimate. The deck then restarts (`alterparam`, `reset`) from a copy of every slow node taken just after a rising drive edge: bridge capacitors, summing node, vcm, integrator and its Miller node, hold capacitors and ring, with the divider's flops preset to the same quarter and the integrator and hold moved onto the estimate. A restart from only the integrator and hold kicks the loop by 7 to 10% of frequency (doc/failures.rst). Short stages of five periods repeat this while the estimate still moves by more than ten times the accuracy, then the settled run lasts tau ln(e0/limit) and the three windows. `benches/near_lock.spice` holds the circuit and this control code for both decks, and `benches/settled.py` prints their figures. The trim bench starts each temperature from a copy of the nearest run, moved onto the control voltage extrapolated from the runs already made.
+The near-lock benches find their own lock. A coarse run of 20 us from a generic 0.55 V start gives three one-period means of the control voltage, whose Aitken limit is the estimate. Where the steps shrink more slowly than 0.8 a window, as at 1.08 V on the fast corner, that limit rests on a small difference of two steps and overshoots, so the estimate goes at most four steps on and the next stage measures over windows of up to four periods. The deck then restarts (`alterparam`, `reset`) from a copy of every slow node taken just after a rising drive edge: bridge capacitors, summing node, vcm, integrator and its Miller node, hold capacitors and ring, with the divider's flops preset to the same quarter and the integrator and hold moved onto the estimate. A restart from only the integrator and hold kicks the loop by 7 to 10% of frequency (doc/failures.rst). Short stages of three windows and two spare periods, timed by the slower of the last and the estimated frequency, repeat this while the estimate was capped or still moves by more than ten times the accuracy (four stages at most), then the settled run lasts tau ln(e0/limit) and the three windows. `benches/near_lock.spice` holds the circuit and this control code for both decks, and `benches/settled.py` prints their figures. The trim bench starts each temperature from a copy of the nearest run, moved onto the control voltage extrapolated from the runs already made.
 
 ## Simulation time
 
