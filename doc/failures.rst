@@ -648,7 +648,7 @@ The loop bench at ff_low (ff, 1.08 V, 125 C) stopped with "the measure c0,
 v1 found nothing", and the supply bench failed the same way at the fast
 corner in CI, whose first run is at 1.08 V. From the generic 0.55 V start
 the loop at 1.08 V approaches its lock (0.357 V) with a time constant near
-30 us, twelve bridge periods. The last three one-period windows of the
+30 us, about twelve bridge periods. The last three one-period windows of the
 20 us coarse run held 0.4540, 0.4412 and 0.4295 V, a step ratio of 0.917,
 and the Aitken limit went eleven steps on, to 0.300 V, 57 mV past the lock.
 The next stage was five of the coarse run's last periods long (12.9 us),
@@ -665,13 +665,25 @@ as bring the ratio to 0.8 (at most four). Each stage is timed by the
 slower of the last and the estimated frequency with a tenth spare, and by
 twice the correction after a capped estimate, since the loop may go on
 past it. The loop and supply benches allow up to four stages. At ff_low
-(``signoff sim signoff/crossed/crossed_corners.toml loop --corner ff_low``,
-extracted core) the coarse estimate stopped at 0.3826 V, a stage of
+(``make crossed`` at commit 995b1f9, extracted core, the same figures as
+``signoff sim signoff/crossed/crossed_corners.toml loop --corner ff_low``
+run alone) the coarse estimate stopped at 0.3826 V, a stage of
 three-period windows gave 0.3565 V and a third 0.35667 V, and the loop
 settled at 308.38 kHz (correction 0.0008%, start 0.010 mV from the
 locked mean) after 136.6 us of simulated time. Before, the run gave no
 figure; started by hand at 0.36 V it had locked at 308.30 kHz on the
 schematic core.
+
+At the locked fast corner the coarse estimate is now capped as well (a
+window ratio near 0.85), so the loop bench
+(``signoff sim signoff/wien_fll.toml loop --corner fast``, extracted core,
+commit 995b1f9) took three stages and 126.1 us of simulated time, against
+97.4 us in the CI run of 27b8c12, and gave the same 304.78 kHz (correction
+0.0012%, 95.1 uW). The supply bench at the fast corner
+(``signoff sim signoff/wien_fll.toml supply --corner fast``, same commit)
+settled in both runs, at 308.38 kHz at 1.08 V and 304.78 kHz at 1.32 V
+(corrections 0.0007 and 0.0002%), 283.1 us in all, which reads as
+20.3 C/V.
 
 Lock estimate lost its cold 0.3 V point
 ---------------------------------------
@@ -682,7 +694,10 @@ edge failed. The deck then printed the point without a frequency, as
 tuning_points expects, but ngspice's error line for the failed measure
 voids the run in run_ngspice. The 0.3 V point of benches/lock_estimate.sp
 now runs 30 us, which holds three edges down to about 150 kHz. The bench
-then gave 0.6934 V, 78.43 dB and 94.4 deg at ss_wcs and -40 C (extracted).
+then gave 0.6934 V, 78.43 dB and 94.4 deg at ss_wcs and -40 C (extracted,
+``make crossed`` at commit 995b1f9). At the slow corner
+(``signoff sim signoff/wien_fll.toml ota_ac --corner slow``) it gives what
+it gave before, 0.760 V, 78.1 dB and 75.4 deg.
 
 VCO bench operating point with en low
 -------------------------------------
@@ -696,8 +711,8 @@ point but not the third. KLU stays, as in every transient deck. Each point
 now starts discharged (``uic``), and en is released at 1 us in place of
 50 ns, so that the off current still comes from a settled circuit. Over
 10 to 45 ns after a discharged start it read 1.74 nA at ss_high, against
-0.18 nA from the operating point; over 0.5 to 0.95 us it reads 0.106 nA
-at ss_wcs and at the slow corner. The first point at ss_high, which had
+0.18 nA from the operating point. Over 0.5 to 0.95 us it reads 0.21 nA at
+ss_high and 0.106 nA at ss_wcs (``make crossed`` at commit 995b1f9). The first point at ss_high, which had
 passed before, gave 0.4519 MHz then and 0.4520 MHz now, and the bench
-runs to its end at ss_high, ss_wcs and the slow corner. We did not rerun
+runs to its end at all four crossings. We did not rerun
 the old bench at ss_wcs, so its stall is taken to have the same cause.

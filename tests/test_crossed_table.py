@@ -107,3 +107,30 @@ def test_garbled_config_fails(tmp_path):
         crossed_table.source(tmp_path / "garbled.toml")
     with pytest.raises(MeasurementError, match="cannot read"):
         crossed_table.source(tmp_path / "missing.toml")
+
+
+def test_known_cause_stands_beside_a_failed_row(tmp_path):
+    shutil.copytree(CASES / "vcm_out", tmp_path / "vcm_out")
+    log = tmp_path / "vcm_out/ff_low/spec/vcm_out/ff_low/run.log"
+    log.write_text(log.read_text().replace("vcm_v = 2.6244501195e-01", "vcm_v = 2.4e-01"))
+    causes = crossed_table.read_causes(CASES / "causes.toml")
+    assert causes == {("vcm_out", "ff_low"): "vcm sits low at the fast corner"}
+    text, failures = crossed_table.table(tmp_path, CASES / "config.toml", CONFIGS, causes=causes)
+    assert ("| vcm buffer | vcm_out | ff_low | vcm_v (vcm_out) | 0.24 V | 0.25 to 0.35 V | "
+            "fail: vcm sits low at the fast corner |") in rows(text)
+    assert failures > 0
+
+
+def test_cause_leaves_a_passing_row_alone():
+    causes = crossed_table.read_causes(CASES / "causes.toml")
+    text, _ = crossed_table.table(CASES, CASES / "config.toml", CONFIGS, causes=causes)
+    assert "| vcm buffer | vcm_out | ff_low | vcm_v (vcm_out) | 0.26245 V | 0.25 to 0.35 V | pass |" in rows(text)
+
+
+def test_garbled_or_missing_causes_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="given twice"):
+        crossed_table.read_causes(CASES / "causes_twice.toml")
+    with pytest.raises(MeasurementError, match="lacks"):
+        crossed_table.read_causes(CASES / "causes_no_crossing.toml")
+    with pytest.raises(MeasurementError, match="cannot read"):
+        crossed_table.read_causes(tmp_path / "none.toml")

@@ -16,6 +16,7 @@ from wienfll.figures import parse_figures  # noqa: E402
 from wienfll.lock_estimate import HARMONIC_FACTOR, lock_voltage  # noqa: E402
 
 CONFIG = "signoff/crossed/crossed_corners.toml"
+CAUSES = "signoff/crossed/causes.toml"
 COMMAND = "make crossed"
 
 BLOCKS = {
@@ -165,6 +166,27 @@ def shown(results, check, corner):
     return f"{value:.5g}"
 
 
+def read_causes(path):
+    """Known causes of failed checks, keyed by (row, crossing), from the causes file.
+
+    Each [[cause]] names a row, a crossing and a text. A missing file, a
+    missing key or an entry given twice fails.
+    """
+    causes = {}
+    for number, entry in enumerate(read_toml(path).get("cause", []), start=1):
+        try:
+            key = (str(entry["row"]), str(entry["crossing"]))
+            text = " ".join(str(entry["text"]).split())
+        except (KeyError, TypeError) as error:
+            raise MeasurementError(f"{path}: cause {number} lacks {error}") from error
+        if not text:
+            raise MeasurementError(f"{path}: cause {number} has no text")
+        if key in causes:
+            raise MeasurementError(f"{path}: the cause of {key[0]} at {key[1]} is given twice")
+        causes[key] = text
+    return causes
+
+
 def crossings(config):
     return read_toml(config).get("corner", [])
 
@@ -187,7 +209,7 @@ def cell(text):
     return " ".join(str(text).split()).replace("|", r"\|")
 
 
-def table(results, config, configs, commit=""):
+def table(results, config, configs, commit="", causes=None):
     corners = crossings(config)
     benches = benches_of(config)
     name = Path(config).resolve()
@@ -203,7 +225,8 @@ def table(results, config, configs, commit=""):
         f"{source(config)} Limits are those of the rows in signoff/*.toml "
         "that hold at every corner. The two VCO checks are this table's own: the tuning must rise at every point, "
         "and lock_v, the control voltage at which the vco bench's tuning reaches four times zterm's fb_khz at the same "
-        "crossing, must lie in 0.3 to 0.9 V. The ota_ac minima are over -40, 125 C and the crossing's own temperature.",
+        "crossing, must lie in 0.3 to 0.9 V. The ota_ac minima are over -40, 125 C and the crossing's own temperature. "
+        f"A failed row's known cause comes from {CAUSES}.",
         "",
         "| Crossing | Process | Supply | Temperature | res | cap | hbt |",
         "|---|---|---|---|---|---|---|",
@@ -220,6 +243,8 @@ def table(results, config, configs, commit=""):
         for corner in corners:
             value, result = judge(results, check, corner["name"])
             failures += result != "pass"
+            if result == "fail" and (check.row, corner["name"]) in (causes or {}):
+                result = f"fail: {causes[(check.row, corner['name'])]}"
             value_text = "" if value is None else f"{value:.5g}" + (f" {check.unit}" if check.unit else "")
             lines.append(f"| {BLOCKS.get(check.bench, check.bench)} | {check.bench} | {corner['name']} | "
                          f"{cell(f'{check.figure} ({check.row})')} | {value_text} | {check.limit()} | {cell(result)} |")
@@ -239,13 +264,15 @@ def main(argv=None):
     parser.add_argument("results", help="folder of the runs, build/crossed")
     parser.add_argument("output", help="markdown file to write")
     parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--causes", default=CAUSES)
     args = parser.parse_args(argv)
 
     configs = sorted((ROOT / "signoff").glob("*.toml"))
     commit_file = Path(args.results) / "commit"
     commit = commit_file.read_text().strip() if commit_file.is_file() else ""
     try:
-        text, failures = table(args.results, ROOT / args.config, configs, commit)
+        causes = read_causes(ROOT / args.causes)
+        text, failures = table(args.results, ROOT / args.config, configs, commit, causes)
     except MeasurementError as error:
         print(f"crossed_table: {error}", file=sys.stderr)
         return 2

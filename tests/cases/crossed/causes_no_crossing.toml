@@ -1,0 +1,3 @@
+[[cause]]
+row = "vcm_out"
+text = "no crossing"

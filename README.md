@@ -138,9 +138,16 @@ On a fresh machine of this kind (ngspice, the IHP kit under /opt/pdk and signoff
 
 `make layout` draws the chopper, the OTA, the vcm buffer and the bias into build/layout (doc/layout.rst), and `make netlists` extracts them and merges their parallel fingers into build/merged, which the loop configuration simulates. `make test`, `make loop` and `make sim` do both before they simulate. `make supply-diagnostics` runs the loop open, with an ideal clock in place of the VCO (tools/open_loop.sp), and finds the lock at 1.08 and 1.32 V with one mechanism at a time changed, at every corner, on the schematic (diagnostics only, doc/supply_diagnostics.md). `make sim BENCH=ota_ac CORNER=slow` runs any one bench at one corner, and `make sim BENCH=ron` the on-resistance fixtures, which no row uses. `bash .ci/run` is what CI runs.
 
-`make crossed` runs each block's shortest bench once at four crossed corners, which the specification's ranges allow and the three locked corners leave out: the fast corner at 1.08 V (ff_low), the slow corner at 1.32 V (ss_high), the slow corner with the passives at wcs (ss_wcs) and the fast corner with the passives at bcs (ff_bcs). Each moves one thing away from a locked corner, so a block that stops working there has one cause to look at. The crossings and benches are in signoff/crossed/crossed_corners.toml, outside signoff/*.toml, so CI never runs them. The target runs two simulations at a time (about 70 CPU minutes, 40 minutes of wall time on a shared machine), then tools/crossed_table.py writes doc/crossed_corners.md from the logs in build/crossed. It exits non-zero when a check fails or did not run, and writes the table either way.
+`make crossed` runs each block's shortest bench once at four crossed corners, which the specification's ranges allow and the three locked corners leave out: the fast corner at 1.08 V (ff_low), the slow corner at 1.32 V (ss_high), the slow corner with the passives at wcs (ss_wcs) and the fast corner with the passives at bcs (ff_bcs). Each moves one thing away from a locked corner, so a block that stops working there has one cause to look at. The crossings and benches are in signoff/crossed/crossed_corners.toml, outside signoff/*.toml, so CI never runs them. Like the loop configuration, it simulates the chopper, OTA, vcm buffer and bias from their extracted layouts (`make netlists`). The target runs two simulations at a time, then tools/crossed_table.py writes doc/crossed_corners.md from the logs in build/crossed, with the known cause of a failed row from signoff/crossed/causes.toml. It exits non-zero when a check fails or did not run, and writes the table either way. The run on commit 995b1f9 took 93 minutes of wall time beside other jobs on an 8-core machine. The four loop runs took most of it, about 30 minutes at ff_low and 40 at ss_high.
 
-Its first run (schematic, commit 1097ccb) found two rows missed. The OTA gain at ff_low is 59.8 dB, because at 1.08 V the loop locks at 0.357 V (0.420 V at the fast corner) and the gain falls as the output moves down. The phase margin at ff_bcs is 45.4 deg, with the integrator loop crossing over at 15.9 MHz (10.7 MHz at the fast corner). We think this is because the crossover follows gm1/C_int, which the bcs bias resistor and MIM capacitors both raise, while the second stage's pole does not follow. Four runs gave no figures. The loop bench at ff_low lost a measure in its estimate stage, because the coarse run from the generic 0.55 V start overshot the lock (started at 0.36 V by hand, `--at vstart=0.36`, it locks at 308.30 kHz). The ota_ac bench at ss_wcs lost its 0.3 V VCO point at -40 C, and the vco bench failed its operating point at ss_high and stalled at ss_wcs. The whole loop locked at the other three crossings.
+That run (`make crossed` at commit 995b1f9, extracted core) gave a figure at every crossing, and one row is missed. The OTA gain at ff_low is 59.81 dB against 60 dB. At 1.08 V the loop locks at 0.357 V, below the fast corner's 0.415 V, and the gain falls as the output moves down. We keep the drawn OTA, and the row stays on the pending list. The phase margin at ff_bcs, 45.4 deg on the first run's schematic OTA, is now 56.4 deg with the 44 um compensation capacitor, at a 14.7 MHz crossover. It is the least margin of any crossing, and we think it follows gm1/C_int, which the bcs bias resistor and MIM capacitors both raise. The whole loop locked at all four crossings. The thinnest pass is the bias start-up at ss_wcs, 95.1% of the reference current against 95% (97.3% on the first run's schematic bias). The four runs that gave no figure in the first run (schematic, commit 1097ccb) were mended in the benches, as doc/failures.rst describes. The near-lock estimate no longer extrapolates far where the loop approaches slowly, the lock estimate runs its cold 0.3 V point for 30 us, and the vco bench starts each point discharged because KLU found its powered-down operating point singular at ss and -40 C.
+
+| Crossing | Loop lock | Control voltage | Power | OTA gain (ota_gain) | Phase margin (ota_pm) |
+|---|---|---|---|---|---|
+| ff_low | 308.38 kHz | 0.357 V | 67.2 uW | 59.81 dB, fails | 76.8 deg |
+| ss_high | 815.53 kHz | 0.755 V | 64.8 uW | 78.49 dB | 76.7 deg |
+| ss_wcs | 510.37 kHz | 0.691 V | 36.4 uW | 78.43 dB | 94.4 deg |
+| ff_bcs | 490.19 kHz | 0.466 V | 124.2 uW | 61.66 dB | 56.4 deg |
 
 `make monte-carlo-supply` runs the supply bench at typ over ten mismatch samples (`signoff sim signoff/wien_fll.toml supply --corner typ --samples 10`) and writes doc/monte_carlo_supply.md with tools/monte_carlo_supply.py. The record has a row for every sample, with its seed, both locked frequencies and the sensitivity, or the reason from its post log where it did not settle, followed by the mean, sigma and worst of the settled samples and the count of failures. signoff numbers the samples 1 to N and seeds each with its own number, so a rerun draws the same circuits, and leaves each run in build/monte_carlo_supply/spec/supply/typ_sample_N. The supply_sensitivity row has no samples of its own, so the same command also runs typ without mismatch, which the record quotes. `SAMPLES` sets the count (signoff draws at least two) and `JOBS` the runs at once (3). A sample took 19 CPU minutes at typ (141 us simulated), so the whole record costs about 3.5 CPU hours. The target fails after writing the record when any sample did not settle. The ten-sample record on commit 69af940 (schematic core, chop drivers on the regulated rail that was later taken out) has five samples that settled, at 1.0 to 5.8 C/V (mean 2.9 C/V), and five that failed the bench's settling check.
 
@@ -152,7 +159,7 @@ Its first run (schematic, commit 1097ccb) found two rows missed. The OTA gain at
 | benches/ | ngspice benches, the Python command benches (ota_ac, lock, trim) and the settled-figure post script |
 | wienfll/ | measurement code: figures, deck assembly, settling, lock estimate, the trim fit |
 | tests/ | pytest tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | the sign-off configurations (the loop, and each drawn block), the locked limits and the pending list; crossed/ holds the crossed corners, which only `make crossed` runs |
+| signoff/ | the sign-off configurations (the loop, and each drawn block), the locked limits and the pending list; crossed/ holds the crossed corners, which only `make crossed` runs, and the known causes of their failed rows |
 | layout/ | the klayout.db script that draws the chopper, OTA, vcm buffer and bias from the kit's PCells (`make layout`), and its picture script |
 | tools/ | the CPU table of a sign-off run, the supply diagnostics, the crossed-corner table, the record of the supply bench over mismatch samples and the finger merger for the extracted netlists |
 | doc/ | design review, design failures, layout, supply diagnostics, crossed corners, supply over mismatch |
