@@ -78,7 +78,7 @@ The lock estimate of benches/lock_estimate.sp (the bridge's phase zero times 1.0
 
 Every figure of the loop, supply, lock and trim benches is a settled one. `wienfll/settle.py` cuts the end of a run into three equal windows of whole bridge periods (four, six for supply), from the rising edges of the drive. The steps between their frequencies must shrink with a ratio between 0 and 0.9, the final frequency is extrapolated geometrically, and the run fails when that moves the last window by more than 0.006% (loop, lock, trim) or 0.003% (supply). Steps within four standard deviations of the run's own period scatter, and never below a tenth of the limit, count as settled, and a run too noisy for its limit fails. Each bench prints its correction as `f_corr_pct`. These decks run at reltol 1e-4, since at 2e-4 the period scatters by up to 2.8e-5 at typical.
 
-The near-lock benches find their own lock. A coarse run of 20 us from a generic 0.55 V start gives three one-period means of the control voltage, whose Aitken limit is the estimate. The deck then restarts (`alterparam`, `reset`) from a copy of every slow node taken just after a rising drive edge: bridge capacitors, summing node, vcm, integrator and its Miller node, hold capacitors and ring, with the divider's flops preset to the same quarter and the integrator and hold moved onto the estimate. A restart from only the integrator and hold kicks the loop by 7 to 10% of frequency (doc/failures.rst). Short stages of five periods repeat this while the estimate still moves by more than ten times the accuracy, then the settled run lasts tau ln(e0/limit) and the three windows. `benches/near_lock.spice` holds the circuit and this control code for both decks, and `benches/settled.py` prints their figures. The trim bench starts each temperature from a copy of the nearest run, moved onto the control voltage extrapolated from the runs already made.
+The near-lock benches find their own lock. A coarse run of 20 us from a generic 0.55 V start gives three one-period means of the control voltage, whose Aitken limit is the estimate. Where the steps shrink more slowly than 0.8 a window, as at 1.08 V on the fast corner, that limit rests on a small difference of two steps and overshoots, so the estimate goes at most four steps on and the next stage measures over windows of up to four periods. The deck then restarts (`alterparam`, `reset`) from a copy of every slow node taken just after a rising drive edge: bridge capacitors, summing node, vcm, integrator and its Miller node, hold capacitors and ring, with the divider's flops preset to the same quarter and the integrator and hold moved onto the estimate. A restart from only the integrator and hold kicks the loop by 7 to 10% of frequency (doc/failures.rst). Short stages of three windows and two spare periods, timed by the slower of the last and the estimated frequency, repeat this while the estimate was capped or still moves by more than ten times the accuracy (four stages at most), then the settled run lasts tau ln(e0/limit) and the three windows. `benches/near_lock.spice` holds the circuit and this control code for both decks, and `benches/settled.py` prints their figures. The trim bench starts each temperature from a copy of the nearest run, moved onto the control voltage extrapolated from the runs already made.
 
 ## Simulation time
 
@@ -142,9 +142,16 @@ On a fresh machine of this kind (ngspice, the IHP kit under /opt/pdk and signoff
 
 `make layout` draws the chopper, the OTA, the vcm buffer and the bias into build/layout (doc/layout.rst), and `make netlists` extracts them and merges their parallel fingers into build/merged, which the loop configuration simulates. `make test`, `make loop` and `make sim` do both before they simulate. `make supply-diagnostics` runs the loop open, with an ideal clock in place of the VCO (tools/open_loop.sp), and finds the lock at 1.08 and 1.32 V with one mechanism at a time changed, at every corner, on the schematic (diagnostics only, doc/supply_diagnostics.md). `make sim BENCH=ota_ac CORNER=slow` runs any one bench at one corner, and `make sim BENCH=ron` the on-resistance fixtures, which no row uses. `bash .ci/run` is what CI runs.
 
-`make crossed` runs each block's shortest bench once at four crossed corners, which the specification's ranges allow and the three locked corners leave out: the fast corner at 1.08 V (ff_low), the slow corner at 1.32 V (ss_high), the slow corner with the passives at wcs (ss_wcs) and the fast corner with the passives at bcs (ff_bcs). Each moves one thing away from a locked corner, so a block that stops working there has one cause to look at. The crossings and benches are in signoff/crossed/crossed_corners.toml, outside signoff/*.toml, so CI never runs them. The target runs two simulations at a time (about 70 CPU minutes, 40 minutes of wall time on a shared machine), then tools/crossed_table.py writes doc/crossed_corners.md from the logs in build/crossed. It exits non-zero when a check fails or did not run, and writes the table either way.
+`make crossed` runs each block's shortest bench once at four crossed corners, which the specification's ranges allow and the three locked corners leave out: the fast corner at 1.08 V (ff_low), the slow corner at 1.32 V (ss_high), the slow corner with the passives at wcs (ss_wcs) and the fast corner with the passives at bcs (ff_bcs). Each moves one thing away from a locked corner, so a block that stops working there has one cause to look at. The crossings and benches are in signoff/crossed/crossed_corners.toml, outside signoff/*.toml, so CI never runs them. Like the loop configuration, it simulates the chopper, OTA, vcm buffer and bias from their extracted layouts (`make netlists`). The target runs two simulations at a time, then tools/crossed_table.py writes doc/crossed_corners.md from the logs in build/crossed, with the known cause of a failed row from signoff/crossed/causes.toml. It exits non-zero when a check fails or did not run, and writes the table either way. The run on commit 995b1f9 took 93 minutes of wall time beside other jobs on an 8-core machine. The four loop runs took most of it, about 30 minutes at ff_low and 40 at ss_high.
 
-Its first run (schematic, commit 1097ccb) found two rows missed. The OTA gain at ff_low is 59.8 dB, because at 1.08 V the loop locks at 0.357 V (0.420 V at the fast corner) and the gain falls as the output moves down. The phase margin at ff_bcs is 45.4 deg, with the integrator loop crossing over at 15.9 MHz (10.7 MHz at the fast corner). We think this is because the crossover follows gm1/C_int, which the bcs bias resistor and MIM capacitors both raise, while the second stage's pole does not follow. Four runs gave no figures. The loop bench at ff_low lost a measure in its estimate stage, because the coarse run from the generic 0.55 V start overshot the lock (started at 0.36 V by hand, `--at vstart=0.36`, it locks at 308.30 kHz). The ota_ac bench at ss_wcs lost its 0.3 V VCO point at -40 C, and the vco bench failed its operating point at ss_high and stalled at ss_wcs. The whole loop locked at the other three crossings.
+That run (`make crossed` at commit 995b1f9, extracted core) gave a figure at every crossing, and one row is missed. The OTA gain at ff_low is 59.81 dB against 60 dB. At 1.08 V the loop locks at 0.357 V, below the fast corner's 0.415 V, and the gain falls as the output moves down. We keep the drawn OTA, and the row stays on the pending list. The phase margin at ff_bcs, 45.4 deg on the first run's schematic OTA, is now 56.4 deg with the 44 um compensation capacitor, at a 14.7 MHz crossover. It is the least margin of any crossing, and we think it follows gm1/C_int, which the bcs bias resistor and MIM capacitors both raise. The whole loop locked at all four crossings. The thinnest pass is the bias start-up at ss_wcs, 95.1% of the reference current against 95% (97.3% on the first run's schematic bias). The four runs that gave no figure in the first run (schematic, commit 1097ccb) were mended in the benches, as doc/failures.rst describes. The near-lock estimate no longer extrapolates far where the loop approaches slowly, the lock estimate runs its cold 0.3 V point for 30 us, and the vco bench starts each point discharged because KLU found its powered-down operating point singular at ss and -40 C.
+
+| Crossing | Loop lock | Control voltage | Power | OTA gain (ota_gain) | Phase margin (ota_pm) |
+|---|---|---|---|---|---|
+| ff_low | 308.38 kHz | 0.357 V | 67.2 uW | 59.81 dB, fails | 76.8 deg |
+| ss_high | 815.53 kHz | 0.755 V | 64.8 uW | 78.49 dB | 76.7 deg |
+| ss_wcs | 510.37 kHz | 0.691 V | 36.4 uW | 78.43 dB | 94.4 deg |
+| ff_bcs | 490.19 kHz | 0.466 V | 124.2 uW | 61.66 dB | 56.4 deg |
 
 `make lock-trim` runs the lock bench at -40, 27 and 125 C and the trim bench over three mismatch samples at typ, slow and fast, the two side by side (`LOCK_JOBS` 4 and `TRIM_JOBS` 5 runs at once), on the extracted core. tools/lock_trim_table.py then writes doc/lock_trim.md with a row for every run, its figures or the reason it gave none, and the commit of each bench's runs. The target fails after writing the record when a run failed or gave no figure. On a shared machine the lock runs took 40 to 90 minutes each, and a trim sample would take two to three hours.
 
@@ -158,7 +165,7 @@ Its first run (schematic, commit 1097ccb) found two rows missed. The OTA gain at
 | benches/ | ngspice benches, the Python command benches (ota_ac, lock, trim) and the settled-figure post script |
 | wienfll/ | measurement code: figures, deck assembly, settling, lock estimate, the trim fit |
 | tests/ | pytest tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | the sign-off configurations (the loop, and each drawn block), the locked limits and the pending list; crossed/ holds the crossed corners and long/ the lock and trim benches, which only `make crossed` and `make lock-trim` run |
+| signoff/ | the sign-off configurations (the loop, and each drawn block), the locked limits and the pending list; crossed/ holds the crossed corners and the known causes of their failed rows, and long/ the lock and trim benches, which only `make crossed` and `make lock-trim` run |
 | layout/ | the klayout.db script that draws the chopper, OTA, vcm buffer and bias from the kit's PCells (`make layout`), and its picture script |
 | tools/ | the CPU table of a sign-off run, the supply diagnostics, the crossed-corner table, the records of the supply bench over mismatch samples and of the lock and trim benches, and the finger merger for the extracted netlists |
 | doc/ | design review, design failures, layout, supply diagnostics, crossed corners, supply over mismatch, lock and trim |
