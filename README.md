@@ -39,7 +39,7 @@ The chopper, the OTA, the vcm buffer and the bias are simulated from their extra
 | ota_pm, phase margin of the integrator loop | at least 55 deg | 82.6 deg (extracted) | 75.4 deg (extracted) | 75.4 deg (extracted) | met |
 | bias_startup, reference current 20 us after the ramp | 95 to 105 % | 99.5 % (extracted) | 97.0 % (extracted) | 100.0 % (extracted) | met |
 | supply_sensitivity | at most 0.5 C/V | see below | | | unmet after three attempts, pending (see below) |
-| lock_time, error 150 us after enable, at -40 / 27 / 125 C | at most 1 % | 2.9e-4 / 2.1e-4 / 1.3e-3 % (extracted, outside CI) | 8.8e-4 / 5.2e-4 / 1.2e-3 % (extracted, outside CI) | FAST_LOCK (extracted, outside CI) | pending: not run in CI (doc/lock_trim.md) |
+| lock_time, error 150 us after enable, at -40 / 27 / 125 C | at most 1 % | 2.9e-4 / 2.1e-4 / 1.3e-3 % (extracted, outside CI) | 8.8e-4 / 5.2e-4 / 1.2e-3 % (extracted, outside CI) | not finished / not finished / 2.9e-3 % (extracted, outside CI) | pending: not run in CI (doc/lock_trim.md) |
 | residual_error, after a three-point trim | at most 0.5 C | not measured | not measured | not measured | pending: first runs failed the settling check (doc/lock_trim.md) |
 | termination_ratio (project's row), 6R/5 over the larger input impedance | at least 100 | 164 (extracted) | 126 (extracted) | 190 (extracted) | met |
 | termination_supply (project's row), the impedance's change over the supply | at most 0.1 C/V | 0.020 C/V (extracted) | 0.045 C/V (extracted) | 0.026 C/V (extracted) | met |
@@ -48,7 +48,7 @@ The chopper, the OTA, the vcm buffer and the bias are simulated from their extra
 
 The supply row is unmet after three recorded attempts (doc/failures.rst). The largest mechanism is the chopper switches' gate tunnelling current, which flows into the summing node and grows fivefold from 1.08 to 1.32 V with the chop gates at the supply. A shunt-regulated rail for the chop drivers (tools/chop_supply.spice) took the open-loop diagnostics from 2.5 to 1.6 C/V at typ and from 21.5 to 0.33 C/V at fast, but from 0.87 to 1.6 C/V at slow, and with it the loop bench no longer settled at any corner, so it was taken out again. The best figure of the supply row so far is about 2.4 C/V at typ (attempt 2, schematic core, read from the last periods of the supply run in the CI run of commit 2d19412, which failed its settling check); in the CI run of 27b8c12 with the extracted core the supply bench gave no settled figure at any corner. Over ten mismatch samples at typ with the rail in place (doc/monte_carlo_supply.md) five settled, at 1.0 to 5.8 C/V.
 
-The lock row holds with a wide margin wherever it ran: the worst error 150 us after en is LOCK_WORST, against 1 % (doc/lock_trim.md, `make lock-trim` at commit a0e4ab7, extracted core, outside CI). The loop is released 18 to 39 us after en, and vcm moves by up to 153 mV after the release. The test-mode case at typ and 27 C failed the bench's check that the loop moved from its preset: after test mode the integrator's reset level is 0.571 V and the lock 0.552 V, within the 20 mV of the check. That case now judges the movement from vtest instead (0.6 V), which a loop still held in test mode would sit at; RERUN27. The residual_error row has no figure. The trim bench was started over three mismatch samples at every corner and stopped after the first run (15 C) of three of the five samples that had run failed the settling check, with steps of the window frequencies that changed sign. The cause is that each restart of a near-lock deck takes the bias lines from the operating point, which kicks the settled loop by 170 ppm and makes it overshoot with the bias's own 11 us (doc/failures.rst). Copying the bias lines removes the kick, but the first run of a bench then needs a start for them that a plain operating point cannot give at the slow corner, so that is not mended yet.
+The lock row holds with a wide margin wherever it ran: the worst error 150 us after en is 2.9e-3 % (fast, 125 C), against 1 % (doc/lock_trim.md, `make lock-trim` at commit a0e4ab7, extracted core, outside CI). The loop is released 18 to 39 us after en, and vcm moves by up to 153 mV after the release. At the fast corner the runs at -40 and 27 C had not finished after 138 and about 150 minutes on a machine shared with other runs, and were stopped (at -40 C by hand, to give CI's check run the machine), so the row has no figure there yet. The test-mode case at typ and 27 C failed the bench's check that the loop moved from its preset: after test mode the integrator's reset level is 0.571 V and the lock 0.552 V, within the 20 mV of the check. That case now judges the movement from vtest instead (0.6 V), which a loop still held in test mode would sit at. Its rerun was stopped before the test-mode case ended, so the case has no figure with the new check yet. The residual_error row has no figure. The trim bench was started over three mismatch samples at every corner and stopped after the first run (15 C) of three of the five samples that had run failed the settling check, with steps of the window frequencies that changed sign. The cause is that each restart of a near-lock deck takes the bias lines from the operating point, which kicks the settled loop by 170 ppm and makes it overshoot with the bias's own 11 us (doc/failures.rst). Copying the bias lines removes the kick, but the first run of a bench then needs a start for them that a plain operating point cannot give at the slow corner, so that is not mended yet.
 
 The OTA as first drawn left the integrator loop 50.5 deg at typ, and only 33.1 deg at 125 C, because the first stage's output n1 carried 97 fF of wiring, 39 fF of it to mir1 and 24 fF to inn. n1 now runs on its own tracks beside a ground track (39 fF, under 2 fF to mir1 and inn), and the compensation capacitor grew from 40 to 44 um a side (2.4 to 2.9 pF). The least margin over the bench's three lock voltages (-40 C, the corner, 125 C) is now 69.8 deg at typ, 69.3 deg at slow and 75.4 deg at fast (extracted), and the least gain 65.8, 70.1 and 60.5 dB. The larger capacitor raised the summing-node impedance by 19% at typ. doc/failures.rst and doc/layout.rst give the figures before and after and the diagnostic runs.
 
@@ -127,7 +127,7 @@ The extracted core costs about 30% more. The loop bench at typ took 585 s of CPU
 | zterm | typ | 22 | finished |
 | total | 33 runs | 168.5 CPU minutes | |
 
-The lock and trim runs show 0 s because they were stopped at their 3-minute limit before writing their logs.
+The lock and trim runs show 0 s because they were stopped at their 3-minute limit before writing their logs. CI no longer runs them (signoff/long/lock_trim.toml). With the estimate stage that caps its extrapolation, the loop bench simulates 71.4, 59.5 and 126.1 us at typ, slow and fast (against 60.5, 49.8 and 97.4 us in the run above) and gives the same locked frequencies (504.74, 815.88 and 304.78 kHz), from a clean-clone run of `.ci/run` on commit 55dcb7b that shared the machine with other simulations. Its supply runs had not ended after 45 minutes, so that run gives no CPU table.
 
 ## Sign-off
 
@@ -153,7 +153,7 @@ That run (`make crossed` at commit 995b1f9, extracted core) gave a figure at eve
 | ss_wcs | 510.37 kHz | 0.691 V | 36.4 uW | 78.43 dB | 94.4 deg |
 | ff_bcs | 490.19 kHz | 0.466 V | 124.2 uW | 61.66 dB | 56.4 deg |
 
-`make lock-trim` runs the lock bench at -40, 27 and 125 C and the trim bench over three mismatch samples at typ, slow and fast, the two side by side (`LOCK_JOBS` 4 and `TRIM_JOBS` 5 runs at once), on the extracted core. tools/lock_trim_table.py then writes doc/lock_trim.md with a row for every run, its figures or the reason it gave none, and the commit of each bench's runs. The target fails after writing the record when a run failed or gave no figure. On a shared machine the lock runs took 40 to 90 minutes each, and a trim sample would take two to three hours.
+`make lock-trim` runs the lock bench at -40, 27 and 125 C and the trim bench over three mismatch samples at typ, slow and fast, the two side by side (`LOCK_JOBS` 4 and `TRIM_JOBS` 5 runs at once), on the extracted core. tools/lock_trim_table.py then writes doc/lock_trim.md with a row for every run, its figures or the reason it gave none, and the commit of each bench's runs. The target fails after writing the record when a run failed or gave no figure. On a machine shared with other runs the lock runs took 40 minutes to over two hours each (the fast corner's at -40 and 27 C longest), and a trim sample would take two to three hours.
 
 `make monte-carlo-supply` runs the supply bench at typ over ten mismatch samples (`signoff sim signoff/wien_fll.toml supply --corner typ --samples 10`) and writes doc/monte_carlo_supply.md with tools/monte_carlo_supply.py. The record has a row for every sample, with its seed, both locked frequencies and the sensitivity, or the reason from its post log where it did not settle, followed by the mean, sigma and worst of the settled samples and the count of failures. signoff numbers the samples 1 to N and seeds each with its own number, so a rerun draws the same circuits, and leaves each run in build/monte_carlo_supply/spec/supply/typ_sample_N. The supply_sensitivity row has no samples of its own, so the same command also runs typ without mismatch, which the record quotes. `SAMPLES` sets the count (signoff draws at least two) and `JOBS` the runs at once (3). A sample took 19 CPU minutes at typ (141 us simulated), so the whole record costs about 3.5 CPU hours. The target fails after writing the record when any sample did not settle. The ten-sample record on commit 69af940 (schematic core, chop drivers on the regulated rail that was later taken out) has five samples that settled, at 1.0 to 5.8 C/V (mean 2.9 C/V), and five that failed the bench's settling check.
 
