@@ -52,11 +52,16 @@ def read_limit(row):
     raise MeasurementError(f"no row {row} in {LIMITS}")
 
 
+def bench_line(text, bench):
+    """The bench's own last line about why it stopped, or ""."""
+    said = [line for line in text.splitlines() if line.startswith(f"{bench}: ")]
+    return said[-1][len(bench) + 2:].strip()[:240] if said else ""
+
+
 def bench_reason(text, bench):
     """The bench's own line about why it stopped, or ngspice's first error."""
-    said = [line for line in text.splitlines() if line.startswith(f"{bench}: ")]
-    if said:
-        return said[-1][len(bench) + 2:].strip()[:240]
+    if bench_line(text, bench):
+        return bench_line(text, bench)
     errors = [line.strip() for line in text.splitlines() if re.search(r"\berror\b|traceback", line, re.I)]
     return errors[0][:240] if errors else "stopped before its figure, with no error in its log"
 
@@ -81,8 +86,7 @@ def read_run(folder, bench, names, optional=()):
         except MeasurementError:
             pass
     # a bench that printed its figures and then failed a later case
-    said = [line for line in text.splitlines() if line.startswith(f"{bench}: ")]
-    return Run(corner, point, figures, said[-1][len(bench) + 2:].strip()[:240] if said else "")
+    return Run(corner, point, figures, bench_line(text, bench))
 
 
 def console_status(path):
