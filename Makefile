@@ -16,7 +16,7 @@ MC_OUT ?= build/monte_carlo_supply
 MC_DOC ?= doc/monte_carlo_supply.md
 MC_SIM = signoff sim signoff/wien_fll.toml supply --corner typ --samples $(SAMPLES) -j $(JOBS) --out $(MC_OUT)
 
-.PHONY: setup test pytest layout netlists signoff sim loop logic flow cosim crossed crossed-runs monte-carlo-supply supply-diagnostics lock-trim lock-trim-runs datasheet-records datasheet-record-runs datasheet-plots model-temperature model-draws clean
+.PHONY: setup test pytest layout netlists signoff sim loop logic flow cosim crossed crossed-runs monte-carlo-supply supply-diagnostics supply-closed-loop supply-open-loop supply-diagnostics-doc lock-trim lock-trim-runs datasheet-records datasheet-record-runs datasheet-plots model-temperature model-draws clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -104,19 +104,59 @@ monte-carlo-supply:
 	$(PYTHON) tools/monte_carlo_supply.py $(MC_OUT)/spec/supply --samples $(SAMPLES) \
 	  --command "make monte-carlo-supply SAMPLES=$(SAMPLES)" --sim "$(MC_SIM)" --out $(MC_DOC)
 
-# Open-loop supply diagnostics with ideal parts, outside CI, at every corner
+# Supply diagnostics with ideal parts, outside CI: the open loop with an
+# ideal clock in place of the VCO (schematic), and the supply bench itself
+# with the timing section on an ideal rail (extracted core). Every run is a
+# make job holding one ngspice run at a time, so DIAGNOSTICS_SLOTS bounds the
+# ngspice runs alive at once. The closed-loop runs go first because they take
+# the longest, and each keeps its exit in its log, so the document records a
+# run that did not settle or stopped. supply-closed-loop and supply-open-loop
+# run one part, supply-diagnostics-doc collects what is there.
+# CLOSED_VARIANTS="as_built ideal_rail" adds the supply bench as built.
 DIAGNOSTIC_CORNERS ?= typ slow fast
+CLOSED_VARIANTS ?= ideal_rail
+DIAGNOSTICS_SLOTS ?= 3
+DIAGNOSTICS_OUT := build/diagnostics
+OPEN_LOGS = $(foreach corner,$(DIAGNOSTIC_CORNERS),$(DIAGNOSTICS_OUT)/open/$(corner).log)
+CLOSED_LOGS = $(foreach variant,$(CLOSED_VARIANTS),$(foreach corner,$(DIAGNOSTIC_CORNERS),$(DIAGNOSTICS_OUT)/closed/$(variant)/$(corner).log))
+DIAGNOSTICS_COLLECT = $(PYTHON) tools/supply_diagnostics.py --collect $(DIAGNOSTICS_OUT) \
+  --corners $(DIAGNOSTIC_CORNERS) --closed $(CLOSED_VARIANTS)
 
-# each corner in its own folder, since a signoff sim empties its folder first
-supply-diagnostics:
-	rm -rf build/diagnostics
-	mkdir -p build/diagnostics
-	git describe --always --dirty > build/diagnostics/commit
-	for corner in $(DIAGNOSTIC_CORNERS); do \
-	  signoff sim tools/diagnostics.toml supply_diagnostics --corner $$corner --schematic \
-	    --out build/diagnostics/$$corner || exit 1; \
-	done
-	$(PYTHON) tools/supply_diagnostics.py --collect build/diagnostics $(DIAGNOSTIC_CORNERS) > doc/supply_diagnostics.md
+supply-diagnostics: netlists
+	rm -rf $(DIAGNOSTICS_OUT)
+	mkdir -p $(DIAGNOSTICS_OUT)/open $(DIAGNOSTICS_OUT)/closed
+	git describe --always --dirty > $(DIAGNOSTICS_OUT)/open/commit
+	cp $(DIAGNOSTICS_OUT)/open/commit $(DIAGNOSTICS_OUT)/closed/commit
+	$(MAKE) -j$(DIAGNOSTICS_SLOTS) $(CLOSED_LOGS) $(OPEN_LOGS)
+	$(DIAGNOSTICS_COLLECT) > doc/supply_diagnostics.md
+
+supply-closed-loop: netlists
+	rm -rf $(DIAGNOSTICS_OUT)/closed
+	mkdir -p $(DIAGNOSTICS_OUT)/closed
+	git describe --always --dirty > $(DIAGNOSTICS_OUT)/closed/commit
+	$(MAKE) -j$(DIAGNOSTICS_SLOTS) $(CLOSED_LOGS)
+
+supply-open-loop:
+	rm -rf $(DIAGNOSTICS_OUT)/open
+	mkdir -p $(DIAGNOSTICS_OUT)/open
+	git describe --always --dirty > $(DIAGNOSTICS_OUT)/open/commit
+	$(MAKE) -j$(DIAGNOSTICS_SLOTS) $(OPEN_LOGS)
+
+supply-diagnostics-doc:
+	$(DIAGNOSTICS_COLLECT) > doc/supply_diagnostics.md
+
+# each run in its own folder, since a signoff sim empties its folder first
+$(DIAGNOSTICS_OUT)/open/%.log:
+	mkdir -p $(@D)
+	DIAGNOSTICS_JOBS=1 signoff sim tools/diagnostics.toml supply_diagnostics --corner $* --schematic \
+	  --out $(DIAGNOSTICS_OUT)/open/$* > $@.part 2>&1; echo "signoff sim exit $$?" >> $@.part
+	mv $@.part $@
+
+$(DIAGNOSTICS_OUT)/closed/%.log:
+	mkdir -p $(@D)
+	signoff sim tools/diagnostics.toml supply_$(patsubst %/,%,$(dir $*)) --corner $(notdir $*) -j 1 \
+	  --out $(DIAGNOSTICS_OUT)/closed/$* > $@.part 2>&1; echo "signoff sim exit $$?" >> $@.part
+	mv $@.part $@
 
 # The lock and trim rows, outside CI (signoff/long/lock_trim.toml): the lock
 # bench at three temperatures and the trim bench over three mismatch samples,
