@@ -379,8 +379,9 @@ The supply row is unmet. Attempts so far, each at typical on the schematic:
    the wrong sign), although the rail itself settled within 5 us in a run of
    its own with the chop drivers as load (1.018 V, 24 mV of ripple). The
    cause of that slow drift was not found in time, and since the loop rows
-   were met before, the rail was taken out of the top level again. It is kept
-   in tools/ for the diagnostics' own_rail variant.
+   were met before, the rail was taken out of the top level again. It stayed
+   in tools/ for a diagnostics variant (own_rail) until the diagnostics moved
+   to an ideal timing rail, and its netlist is now only in the history.
 
 The row stays unmet after these three attempts. Its best figure with the
 circuit as it stands is about 2.4 C/V at typical (attempt 2).

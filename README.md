@@ -51,7 +51,7 @@ The chopper, the OTA, the vcm buffer and the bias are simulated from their extra
 | flow_slack_slow, flow_slack_fast, worst setup and hold slack with a 5 % derate | at least 0 ns | 0.468 ns (slow), 0.192 ns (fast), both hold | | | met |
 | flow_violations, detailed-routing violations | 0 | 0 | | | met |
 
-The supply row is unmet after three recorded attempts (doc/failures.rst). The largest mechanism is the chopper switches' gate tunnelling current, which flows into the summing node and grows fivefold from 1.08 to 1.32 V with the chop gates at the supply. A shunt-regulated rail for the chop drivers (tools/chop_supply.spice) took the open-loop diagnostics from 2.5 to 1.6 C/V at typ and from 21.5 to 0.33 C/V at fast, but from 0.87 to 1.6 C/V at slow, and with it the loop bench no longer settled at any corner, so it was taken out again. The best figure of the supply row so far is about 2.4 C/V at typ (attempt 2, schematic core, read from the last periods of the supply run in the CI run of commit 2d19412, which failed its settling check); in the CI run of 27b8c12 with the extracted core the supply bench gave no settled figure at any corner. Over ten mismatch samples at typ with the rail in place (doc/monte_carlo_supply.md) five settled, at 1.0 to 5.8 C/V.
+The supply row is unmet after three recorded attempts (doc/failures.rst). The largest mechanism is the chopper switches' gate tunnelling current, which flows into the summing node and grows fivefold from 1.08 to 1.32 V with the chop gates at the supply. A shunt-regulated rail for the chop drivers (tools/chop_supply.spice, since removed) took the open-loop diagnostics from 2.5 to 1.6 C/V at typ and from 21.5 to 0.33 C/V at fast, but from 0.87 to 1.6 C/V at slow, and with it the loop bench no longer settled at any corner, so it was taken out again. The best figure of the supply row so far is about 2.4 C/V at typ (attempt 2, schematic core, read from the last periods of the supply run in the CI run of commit 2d19412, which failed its settling check); in the CI run of 27b8c12 with the extracted core the supply bench gave no settled figure at any corner. Over ten mismatch samples at typ with the rail in place (doc/monte_carlo_supply.md) five settled, at 1.0 to 5.8 C/V.
 
 The lock row holds with a wide margin wherever it ran: the worst error 150 us after en is 2.9e-3 % (fast, 125 C), against 1 % (doc/lock_trim.md, `make lock-trim` at commit a0e4ab7, extracted core, outside CI). The loop is released 18 to 39 us after en, and vcm moves by up to 153 mV after the release. At the fast corner the runs at -40 and 27 C had not finished after 138 and about 150 minutes on a machine shared with other runs, and were stopped (at -40 C by hand, to give CI's check run the machine), so the row has no figure there yet. The test-mode case at typ and 27 C failed the bench's check that the loop moved from its preset: after test mode the integrator's reset level is 0.571 V and the lock 0.552 V, within the 20 mV of the check. That case now judges the movement from vtest instead (0.6 V), which a loop still held in test mode would sit at. Its rerun was stopped before the test-mode case ended, so the case has no figure with the new check yet. The residual_error row has no figure. The trim bench was started over three mismatch samples at every corner and stopped after the first run (15 C) of three of the five samples that had run failed the settling check, with steps of the window frequencies that changed sign. The cause is that each restart of a near-lock deck takes the bias lines from the operating point, which kicks the settled loop by 170 ppm and makes it overshoot with the bias's own 11 us (doc/failures.rst). Copying the bias lines removes the kick, but the first run of a bench then needs a start for them that a plain operating point cannot give at the slow corner, so that is not mended yet.
 
