@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from wienfll.errors import MeasurementError
-from wienfll.near_lock import TRIM_LIMIT, loop_figures, read_info
+from wienfll.near_lock import TRIM_LIMIT, held_levels, loop_figures, read_info
 
 CASES = Path("tests/cases/near_lock")
 
@@ -32,6 +32,38 @@ def test_known_loop_run():
     assert figures["vctrl_mean"] == pytest.approx(0.505)
     assert figures["est_err_mv"] == pytest.approx(2.0)
     assert figures["est_err_pct"] == pytest.approx(0.2)
+
+
+def held_waveform(after_rise, after_fall, glitch, periods=6, period=2e-6):
+    # levels held in turn, with a decaying glitch of `glitch` V at each swap
+    times = np.linspace(0, periods * period, periods * 2000 + 1)
+    phase = (times % period) / period
+    level = np.where(phase < 0.5, after_rise, after_fall)
+    since = np.minimum(phase % 0.5, 0.5) * period
+    control = level + glitch * np.exp(-since / 20e-9)
+    rises = np.arange(periods) * period
+    falls = rises + period / 2
+    return times, control, rises, falls
+
+
+def test_held_levels_known_answer():
+    times, control, rises, falls = held_waveform(0.55179, 0.55189, 6e-3)
+    step, glitch = held_levels(times, control, rises, falls, 0, 12e-6)
+    assert step == pytest.approx(0.1e-3, rel=0.01)
+    assert glitch == pytest.approx(6e-3, rel=0.01)
+
+
+def test_held_levels_either_order():
+    times, control, rises, falls = held_waveform(0.55189, 0.55179, 3e-3)
+    step, glitch = held_levels(times, control, rises, falls, 0, 12e-6)
+    assert step == pytest.approx(0.1e-3, rel=0.01)
+    assert glitch == pytest.approx(3e-3, rel=0.01)
+
+
+def test_held_levels_need_both_halves():
+    times, control, rises, falls = held_waveform(0.5, 0.6, 0)
+    with pytest.raises(MeasurementError):
+        held_levels(times, control, rises[:1], falls[:0], 0, 12e-6)
 
 
 def test_windows_start_where_the_deck_says(tmp_path):

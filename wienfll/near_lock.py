@@ -58,6 +58,36 @@ def _span(times, values, start, end):
     return float(np.max(values[inside]) - np.min(values[inside]))
 
 
+def held_levels(times, control, rises, falls, start, end):
+    """Step between the two held control levels, and the largest glitch about them, in V.
+
+    The zoh swaps its hold capacitors at every drive edge, so each half
+    period holds one level. It is read over the middle half of the half
+    period, away from the swap. The step is the difference between the mean
+    level after rising and after falling drive edges; the glitch is the
+    largest departure from its own half's level anywhere in a half.
+    """
+    times = np.asarray(times, dtype=float)
+    control = np.asarray(control, dtype=float)
+    bounds = sorted([(edge, 1) for edge in rises if start <= edge <= end] + [(edge, 0) for edge in falls if start <= edge <= end])
+    if len(bounds) < 3:
+        raise MeasurementError("fewer than two whole half periods for the held levels")
+    after = {0: [], 1: []}
+    glitch = 0.0
+    for (begin, rising), (finish, _) in zip(bounds, bounds[1:]):
+        width = finish - begin
+        middle = (times >= begin + 0.25 * width) & (times <= begin + 0.75 * width)
+        whole = (times >= begin) & (times < finish)
+        if np.count_nonzero(middle) < 2:
+            raise MeasurementError("a half period holds fewer than two points in its middle")
+        level = np.trapezoid(control[middle], times[middle]) / (times[middle][-1] - times[middle][0])
+        after[rising].append(level)
+        glitch = max(glitch, float(np.max(np.abs(control[whole] - level))))
+    if not after[0] or not after[1]:
+        raise MeasurementError("the held levels need halves after both drive edges")
+    return abs(float(np.mean(after[1]) - np.mean(after[0]))), glitch
+
+
 def loop_figures(run_file, info_file, limit):
     """Settled frequency, power and the loop's other figures of one run near lock.
 
@@ -67,11 +97,17 @@ def loop_figures(run_file, info_file, limit):
     info = read_info(info_file, ["supply", "windows_from", "start_estimate", "start_estimate_hz"])
     columns = read_columns(run_file, [DRIVE, CHOP, CONTROL, INTEGRATOR, SUPPLY_CURRENT])
     times = columns["time"]
-    half = info["supply"] / 2
+    # the drive swings to the rail, not to the supply
+    top = float(np.max(columns[DRIVE]))
+    if not top > 0:
+        raise MeasurementError("the drive never rises")
+    half = top / 2
     edges = rising_edges(times, columns[DRIVE], half)
     result = settle(edges[edges >= info["windows_from"]], limit)
     start, end = result.bounds[0], result.bounds[3]
 
+    falls = rising_edges(times, top - columns[DRIVE], top - half)
+    step, glitch = held_levels(times, columns[CONTROL], edges, falls, start, end)
     figures = {
         "f_drive_khz": result.final / 1e3,
         "f_corr_pct": 100 * result.correction,
@@ -81,7 +117,8 @@ def loop_figures(run_file, info_file, limit):
         "window_periods": result.periods,
         "power_uw": -1e6 * info["supply"] * _mean(times, columns[SUPPLY_CURRENT], start, end),
         "vctrl_mean": _mean(times, columns[CONTROL], start, end),
-        "ripple_vctrl_mv": 1e3 * _span(times, columns[CONTROL], start, end),
+        "hold_step_mv": 1e3 * step,
+        "hold_glitch_mv": 1e3 * glitch,
         "ripple_vint_mv": 1e3 * _span(times, columns[INTEGRATOR], start, end),
         "vctrl_drift_mv": 1e3 * (_mean(times, columns[CONTROL], result.bounds[2], end)
                                  - _mean(times, columns[CONTROL], start, result.bounds[1])),
