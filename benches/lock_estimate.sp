@@ -27,7 +27,6 @@ xwire clk 0 cparasitic c=15f
 .csparam supply={vdd}
 
 .control
-option klu
 let half = supply/2
 set half = $&half
 
@@ -38,6 +37,10 @@ let ph = 180/pi*cph(i(vip))
 meas ac f0 when ph=-180 cross=1
 let f0_khz = f0/1e3
 print f0_khz
+
+* KLU only for the transient runs, since it broke the AC run of an earlier
+* circuit with wider chopper switches (doc/failures.rst)
+option klu
 
 * VCO frequency over two periods after it has started
 * At 0.3 V the slow corner's ring runs near its current floor when cold

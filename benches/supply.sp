@@ -6,8 +6,9 @@ Supply sensitivity, the loop settled near lock at both ends of the supply range
 .param supply2 = 1.32
 .param vrun = 1.08
 
-* estimate: a coarse run from a generic start, then up to three short stages
-* of three windows and two periods spare
+* estimate: a coarse run, then up to three short stages of three windows
+* and two periods spare; benches/supply.py sets vstart and tcoarse from the
+* lock estimate
 .param stages = 4
 .param tcoarse = 20u
 .param spare_periods = 2
