@@ -818,3 +818,58 @@ gives 3.4, 2.7 and 4.4 mK, so the row needs a chopped or auto-zeroed OTA, or
 another load and cascode arrangement together with a larger pair, which is
 a change of the architecture. The drawn OTA is kept and the row stays
 pending with its figures.
+
+Timing rail, first build
+------------------------
+A rail with two branches near 0.95 V (vreg for the divider and its
+drivers, vreg_vco for the VCO, the zoh and the mux) was built, put into the
+top level with the chopper widened to 800 um, the VCO retuned, clamps on the
+zoh's and the mux's inputs and a level shifter on fout, and run in the loop
+configuration. It was not kept, for these reasons (schematic rail,
+extracted core):
+
+* Reference. Each branch must change by at most 1 mV between 1.08 and
+  1.32 V. The bias's vref moves by 1.05, 1.38 and -2.53 mV over that range
+  at typ, slow and fast, so both branches regulated against it moved by
+  5.3, 5.6 and 6.5 mV (DC, full load as a sink). A second constant-gm core
+  on vreg_vco, whose ref moves far less, needs a start-up, and the version
+  with a comparator against vref had more than one operating point: the
+  lock estimate's AC run solved it with both branches near 0.37 V or off,
+  and the loop's restarts found vreg_vco near vdd. With the VCO branch on
+  vref and the core on it, the core's ref still moved by 0.25 to 0.97 mV
+  (its mirrors on 0.95 V are not cascoded), 1.2 to 4.4 mV at vreg.
+* Level over temperature. vref is held at 0.26 to 0.27 V at the three
+  corners only. At ff and -40 C it is 0.21 V, so the rail sat at 0.757 V,
+  the VCO stopped tuning above 1.6 MHz and the ota_ac bench's lock estimate
+  at -40 C failed there. The rail needs a reference that is flat over
+  temperature at every process, which the bias's vref is not.
+* Restarts. The rail's PI capacitors (48 pF behind 620 kOhm, 24 pF behind
+  850 kOhm) hold their charge for tens of microseconds. Taken from the
+  unloaded operating point at each near-lock restart, they left a drift of
+  about 0.025% per window at fast, which failed the loop bench's settling
+  check. Copying the capacitor nodes with the loop's other slow nodes
+  settled typ at stage three, but the fast corner's copies still drifted
+  from 0.21 to 0.15 V over four stages from a start at typ's level. Copying
+  vreg and vreg_vco themselves made it worse (a copy taken in a drive
+  edge's dip started the amplifiers saturated).
+* Start-up of the guard. With the rail starting after vint is preset, vint
+  rose 217 mV above vreg_vco at ss and -40 C before the rail came up; at ff
+  and 125 C the guard held everything within 39 mV and let 0.13 nA into
+  the branch with en low.
+* KLU. With the 800 um switches, the lock estimate's AC run with KLU gave a
+  bridge current a thousand times too small; without KLU it was right. The
+  deck now turns KLU on after its AC run.
+
+What worked and is worth keeping for the next build: the VCO on 0.95 V with
+its V-to-I resistor halved (150 kOhm) and about 0.9 uA of the bias core
+pushed into it, which holds the lock voltage between 0.465 V (ff, 125 C)
+and 0.74 V (ss, -40 C) with 36% of range left; the 800 um switches, which
+meet chopper_ron with the gate at 0.93 V and sum and ref at 0.3 V (0.027%
+at slow, extracted, but 0.035% with wire resistance); clamps to the branch
+at the zoh's and mux's inputs with 1.5 pF on their gate node, after a
+0.6 pF node let vtest_in overshoot by 96 to 346 mV at the test_mode edge;
+a pull-down on the mux's test input unless en and test_mode are both high;
+a level shifter that gives fout 102% of 1.32 V at ss and -40 C; and the
+rail's current-mode gate drive (a PMOS diode copied 40 and 20 times into
+the pass devices), which kept 59.7 deg or more of phase margin at every
+corner, with no load and with 50 and 10 uA.
