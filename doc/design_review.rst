@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan went through two reviews before design work. Each started from
-only the requirements and the plan and worked concrete cases through it by
-hand. The second took the corrected plan and the measured state of the first
-circuit (R12 to R16). Each finding below is the project's own summary: the case
+The plan went through three reviews. Each started from only the
+requirements and the plan and worked concrete cases through it by hand. The
+second took the corrected plan and the measured state of the first circuit
+(R12 to R16), and the third the change that moves the timing section onto a
+regulated rail (R17 to R21). Each finding below is the project's own summary: the case
 that fails, how bad it is, what the design does about it, and the bench or run
 that shows it. Severity is high where a specification row fails, medium where
 its margin goes, low where only a later part is affected.
@@ -171,3 +172,53 @@ its margin goes, low where only a later part is affected.
        the mean over the corners, from 5 to 16 s), and CI prints its CPU
        table with the total.
      - CPU table in the README, from the CI run
+   * - R17
+     - A rail shared by the VCO and the drivers passes a bound on its mean
+       and still fails the supply row: at the slow corner and -40 C a pass
+       device in triode at 1.08 V recovers from the drive edge's sag twice
+       as slowly as at 1.32 V, which stretches the VCO periods before the
+       next chop edge by a supply-dependent amount (about 1.6 C/V), and the
+       same impedance in series with the drive adds about 1.5 C/V.
+     - high
+     - Planned: two branches, vreg for the divider and its drivers and
+       vreg_vco for the VCO, the zoh and the mux, each with its own pass
+       device and decoupling; the drivers' branch bounded by its change of
+       droop area per edge (18 mV ns at the slow corner) and of output
+       impedance from f_b to 4 f_b (10 Ohm) over the supply range.
+     - open: the first build was not kept (doc/failures.rst)
+   * - R18
+     - 2 mV of rail over the supply range is worth 0.13 to 0.17 C/V at the
+       fast corner, so the first allocations summed to 0.53 to 0.57 C/V.
+     - medium
+     - Planned: each branch changes by at most 1 mV between 1.08 and 1.32 V
+       at every corner, reference included. The bias's vref alone moves
+       1 to 2.5 mV, so the rail needs a reference of its own.
+     - open: the first build moved 5.3 to 6.5 mV (doc/failures.rst)
+   * - R19
+     - With the chopper's gates at vreg the slow corner's overdrive is
+       thin: a 192 um switch has about 28 Ohm at -40 C, 0.065% of R against
+       the 0.03% row.
+     - medium
+     - Planned: switches sized at ss, -40 C with the gate at 0.93 V, the
+       low end of vreg's tolerance; with sum and ref at the bench's 0.3 V
+       that takes 800 um.
+     - open: drawn and passing its row in the first build, not kept with it
+   * - R20
+     - One supply run can outlast CI's budget: 280 us at 6 to 10 s a
+       microsecond, doubled under CI's load, is about an hour for one job.
+     - medium
+     - The supply bench starts each corner from its own lock estimate
+       (benches/supply.py) with windows sized to its 0.003% limit, and the
+       README's CPU table names the longest job.
+     - CPU table of the clean-clone CI run
+   * - R21
+     - A transmission gate on the VCO's branch with a node above the branch
+       forward-biases its PMOS drain: with en low the branch is at vss
+       while vint may sit at its preset, and a tester may drive vtest
+       before en.
+     - low
+     - Planned: clamps to the branch at the zoh's input and the mux's test
+       input, the test input behind 50 kOhm and pulled down unless en and
+       test_mode are both high, and fout up to vdd through a level shifter.
+     - open: the first build's guard bench held 39 mV and 0.13 nA at ff and
+       125 C but 217 mV at ss and -40 C during start-up (doc/failures.rst)
