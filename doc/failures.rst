@@ -852,6 +852,11 @@ extracted core):
   from 0.21 to 0.15 V over four stages from a start at typ's level. Copying
   vreg and vreg_vco themselves made it worse (a copy taken in a drive
   edge's dip started the amplifiers saturated).
+* Supply bench. On this build, with the PI nodes copied and started near
+  their loaded level, the supply bench did not settle at 1.08 V: its last
+  windows were 504256, 504382 and 504424 Hz at typ (still rising) and
+  304947, 304990 and 304974 Hz at fast; the runs at 1.32 V were stopped
+  unfinished, so this build has no supply figure.
 * Start-up of the guard. With the rail starting after vint is preset, vint
   rose 217 mV above vreg_vco at ss and -40 C before the rail came up; at ff
   and 125 C the guard held everything within 39 mV and let 0.13 nA into
