@@ -28,7 +28,7 @@ Both integrator inputs are virtual grounds for the bridge. The summing node is h
 
 ## Results
 
-The chopper, the OTA, the vcm buffer and the bias are simulated from their extracted layouts in every bench of the loop configuration (doc/layout.rst), the other blocks from their schematics. The figures marked "extracted" are from the CI run on a clean clone of the commit "Chop drivers back on the supply ..." (`bash .ci/run`, which calls `signoff run` on every configuration in signoff/), whose run times are tabled below. The lock figures come from `make lock-trim` (signoff/long/lock_trim.toml, outside CI), on the same extracted core. The model, agree, logic and flow rows come from the CI run on a clean clone of commit 7d7a50a ("Divider block run: ...", 35.7 minutes on 8 cores, SIGNOFF OPEN, exit 0), which also gave the same loop, ota_ac, zterm and startup figures as the table shows.
+The chopper, the OTA, the vcm buffer and the bias are simulated from their extracted layouts in every bench of the loop configuration (doc/layout.rst), the other blocks from their schematics. The figures marked "extracted" are from the CI run on a clean clone of the commit "Chop drivers back on the supply ..." (`bash .ci/run`, which calls `signoff run` on every configuration in signoff/); the run times tabled below are those of the CI run of commit 2af0f5b. The lock figures come from `make lock-trim` (signoff/long/lock_trim.toml, outside CI), on the same extracted core. The model, agree, logic and flow rows come from the CI run on a clean clone of commit 7d7a50a ("Divider block run: ...", 35.7 minutes on 8 cores, SIGNOFF OPEN, exit 0), which also gave the same loop, ota_ac, zterm and startup figures as the table shows. The CI run on a clean clone of commit 2af0f5b (same circuits) gave every one of these figures again, and the supply figure below.
 
 | Row | Limit | typ | slow | fast | State |
 |---|---|---|---|---|---|
@@ -51,7 +51,9 @@ The chopper, the OTA, the vcm buffer and the bias are simulated from their extra
 | flow_slack_slow, flow_slack_fast, worst setup and hold slack with a 5 % derate | at least 0 ns | 0.468 ns (slow), 0.192 ns (fast), both hold | | | met |
 | flow_violations, detailed-routing violations | 0 | 0 | | | met |
 
-The supply row is unmet after three recorded attempts (doc/failures.rst). The largest mechanism is the chopper switches' gate tunnelling current, which flows into the summing node and grows fivefold from 1.08 to 1.32 V with the chop gates at the supply. A shunt-regulated rail for the chop drivers (tools/chop_supply.spice, since removed) took the open-loop diagnostics from 2.5 to 1.6 C/V at typ and from 21.5 to 0.33 C/V at fast, but from 0.87 to 1.6 C/V at slow, and with it the loop bench no longer settled at any corner, so it was taken out again. The best figure of the supply row so far is about 2.4 C/V at typ (attempt 2, schematic core, read from the last periods of the supply run in the CI run of commit 2d19412, which failed its settling check); in the CI run of 27b8c12 with the extracted core the supply bench gave no settled figure at any corner. Over ten mismatch samples at typ with the rail in place (doc/monte_carlo_supply.md) five settled, at 1.0 to 5.8 C/V.
+The supply row is unmet after three recorded attempts (doc/failures.rst). The largest mechanism is the chopper switches' gate tunnelling current, which flows into the summing node and grows fivefold from 1.08 to 1.32 V with the chop gates at the supply. A shunt-regulated rail for the chop drivers (tools/chop_supply.spice, since removed) took the open-loop diagnostics from 2.5 to 1.6 C/V at typ and from 21.5 to 0.33 C/V at fast, but from 0.87 to 1.6 C/V at slow, and with it the loop bench no longer settled at any corner, so it was taken out again. The best figure of the supply row so far is about 2.4 C/V at typ (attempt 2, schematic core, read from the last periods of the supply run in the CI run of commit 2d19412, which failed its settling check); in the CI run of 27b8c12 with the extracted core the supply bench gave no settled figure at any corner. Over ten mismatch samples at typ with the rail in place (doc/monte_carlo_supply.md) five settled, at 1.0 to 5.8 C/V. Since the supply bench starts each corner from its own lock estimate (benches/supply.py), the CI run of 2af0f5b settled at typ on the extracted core: 505.102 and 504.263 kHz at 1.08 and 1.32 V, 2.23 C/V. At slow the windows scattered by 0.00093% (too noisy for the 0.003% limit), and at fast the last windows at 1.08 V (308383, 308382, 308379 Hz) moved by steps that grew, so those corners have no figure.
+
+The plan's fix is a regulated rail for the timing section (R17 to R21 in doc/design_review.rst). The diagnostics with ideal rails (doc/supply_diagnostics.md, `make supply-diagnostics`) put what is left at 0.06, 0.27 and 0.24 C/V in the open loop, and at 0.03 C/V (fast) and 0.11 C/V (slow) in the closed loop with the VCO, the divider, the zoh and the mux on an ideal 0.95 V source. A first build of the rail was run and not kept: against the bias's vref its branches moved 5.3 to 6.5 mV over the supply range instead of at most 1 mV, it sat at 0.757 V at ff and -40 C where vref is 0.21 V, and its PI capacitors' slow state spoilt the near-lock restarts (doc/failures.rst).
 
 The lock row holds with a wide margin wherever it ran: the worst error 150 us after en is 2.9e-3 % (fast, 125 C), against 1 % (doc/lock_trim.md, `make lock-trim` at commit a0e4ab7, extracted core, outside CI). The loop is released 18 to 39 us after en, and vcm moves by up to 153 mV after the release. At the fast corner the runs at -40 and 27 C had not finished after 138 and about 150 minutes on a machine shared with other runs, and were stopped (at -40 C by hand, to give CI's check run the machine), so the row has no figure there yet. The test-mode case at typ and 27 C failed the bench's check that the loop moved from its preset: after test mode the integrator's reset level is 0.571 V and the lock 0.552 V, within the 20 mV of the check. That case now judges the movement from vtest instead (0.6 V), which a loop still held in test mode would sit at. Its rerun was stopped before the test-mode case ended, so the case has no figure with the new check yet. The residual_error row has no figure. The trim bench was started over three mismatch samples at every corner and stopped after the first run (15 C) of three of the five samples that had run failed the settling check, with steps of the window frequencies that changed sign. The cause is that each restart of a near-lock deck takes the bias lines from the operating point, which kicks the settled loop by 170 ppm and makes it overshoot with the bias's own 11 us (doc/failures.rst). Copying the bias lines removes the kick, but the first run of a bench then needs a start for them that a plain operating point cannot give at the slow corner, so that is not mended yet.
 
@@ -76,12 +78,15 @@ Other figures, not rows of the specification:
 | phase margin at the lock voltage at -40 and 125 C | 86.1, 69.8 deg | 75.4, 69.3 deg | 89.9, 75.4 deg | ota_ac, extracted |
 | unity-gain frequency of the integrator loop | 10.3 MHz | 12.8 MHz | 9.7 MHz | ota_ac, extracted |
 | locked control voltage | 0.552 V | 0.756 V | 0.415 V | loop, extracted |
-| ripple at the VCO input, peak to peak | 22.5 mV | 28.1 mV | 24.1 mV | loop, extracted |
+| step between the two held control levels (zoh) | 0.098 mV | 0.116 mV | 0.218 mV | loop, extracted, CI 2af0f5b |
+| glitch of the control about its held level at the drive edges | 14.5 mV | 21.8 mV | 12.2 mV | loop, extracted, CI 2af0f5b |
 | ripple at the integrator output, peak to peak | 39.1 mV | 43.8 mV | 42.6 mV | loop, extracted |
 | drive-to-chop skew against a quarter bridge period | 100 ps | 45 ps | 864 ps | loop, extracted |
 | settling correction of the loop figure (limit 0.006 %) | 0.0007 % | 0.0012 % | 0.0001 % | loop, extracted |
 | vcm | 0.261 V | 0.270 V | 0.261 V | startup, extracted |
 | chopper switch, share of a bridge resistor (extracted) | 0.0099 % | 0.0298 % | 0.0055 % | signoff run signoff/chopper.toml |
+
+The loop bench used to print the control voltage's peak-to-peak excursion as a ripple (22.5 mV at typ). That was the glitch at each drive edge, when the zoh swaps its hold capacitors; the two held levels themselves differ by about a tenth of a millivolt. The bench now prints the step between the held levels (hold_step_mv) and the largest departure from them (hold_glitch_mv) as separate figures.
 
 The lock estimate of benches/lock_estimate.sp (the bridge's phase zero times 1.067, and the VCO's tuning) gave 0.553 V at typ against 0.5536 V in the locked loop. The OTA's gain at the fast corner's hot end (60.5 dB at 0.42 V) is the thinnest margin of the rows; the 80 dB design target is not met there.
 
@@ -89,7 +94,7 @@ The lock estimate of benches/lock_estimate.sp (the bridge's phase zero times 1.0
 
 Every figure of the loop, supply, lock and trim benches is a settled one. `wienfll/settle.py` cuts the end of a run into three equal windows of whole bridge periods (four, six for supply), from the rising edges of the drive. The steps between their frequencies must shrink with a ratio between 0 and 0.9, the final frequency is extrapolated geometrically, and the run fails when that moves the last window by more than 0.006% (loop, lock, trim) or 0.003% (supply). Steps within four standard deviations of the run's own period scatter, and never below a tenth of the limit, count as settled, and a run too noisy for its limit fails. Each bench prints its correction as `f_corr_pct`. These decks run at reltol 1e-4, since at 2e-4 the period scatters by up to 2.8e-5 at typical.
 
-The near-lock benches find their own lock. A coarse run of 20 us from a generic 0.55 V start gives three one-period means of the control voltage, whose Aitken limit is the estimate. Where the steps shrink more slowly than 0.8 a window, as at 1.08 V on the fast corner, that limit rests on a small difference of two steps and overshoots, so the estimate goes at most four steps on and the next stage measures over windows of up to four periods. The deck then restarts (`alterparam`, `reset`) from a copy of every slow node taken just after a rising drive edge: bridge capacitors, summing node, vcm, integrator and its Miller node, hold capacitors and ring, with the divider's flops preset to the same quarter and the integrator and hold moved onto the estimate. A restart from only the integrator and hold kicks the loop by 7 to 10% of frequency (doc/failures.rst). Short stages of three windows and two spare periods, timed by the slower of the last and the estimated frequency, repeat this while the estimate was capped or still moves by more than ten times the accuracy (four stages at most), then the settled run lasts tau ln(e0/limit) and the three windows. `benches/near_lock.spice` holds the circuit and this control code for both decks, and `benches/settled.py` prints their figures. The trim bench starts each temperature from a copy of the nearest run, moved onto the control voltage extrapolated from the runs already made.
+The near-lock benches find their own lock. A coarse run of 20 us from a generic 0.55 V start (the supply bench: six periods from the control voltage of the lock estimate, benches/supply.py) gives three one-period means of the control voltage, whose Aitken limit is the estimate. Where the steps shrink more slowly than 0.8 a window, as at 1.08 V on the fast corner, that limit rests on a small difference of two steps and overshoots, so the estimate goes at most four steps on and the next stage measures over windows of up to four periods. The deck then restarts (`alterparam`, `reset`) from a copy of every slow node taken just after a rising drive edge: bridge capacitors, summing node, vcm, integrator and its Miller node, hold capacitors and ring, with the divider's flops preset to the same quarter and the integrator and hold moved onto the estimate. A restart from only the integrator and hold kicks the loop by 7 to 10% of frequency (doc/failures.rst). Short stages of three windows and two spare periods, timed by the slower of the last and the estimated frequency, repeat this while the estimate was capped or still moves by more than ten times the accuracy (four stages at most), then the settled run lasts tau ln(e0/limit) and the three windows. `benches/near_lock.spice` holds the circuit and this control code for both decks, and `benches/settled.py` prints their figures. The trim bench starts each temperature from a copy of the nearest run, moved onto the control voltage extrapolated from the runs already made.
 
 ## Simulation time
 
@@ -99,36 +104,36 @@ So the lock bench (nine runs of 157 us from en, and a second run at typ and 27 C
 
 The extracted core costs about 30% more. The loop bench at typ took 585 s of CPU for 63.8 us on the extracted core (9.2 s per us) against 415 s for 58.5 us (7.1 s per us) in a schematic run made beside it with `--schematic`, both with four to seven other single-thread jobs on the machine. Magic's own netlists keep every finger as a transistor (192 in the chopper alone) and took 1381 s for 62.4 us (22.1 s per us), so the loop simulates them with their parallel fingers merged (`make netlists`, doc/layout.rst). What the merged core still adds is mostly the bias's 96 resistor segments.
 
-`python3 tools/cpu_table.py` prints the time of every run of the last signoff run of the loop configuration, with the total. The times of the CI run on a clean clone of commit 7d7a50a (35.7 minutes on 8 cores in all, SIGNOFF OPEN, exit 0), the wall time of each single-thread run, with the chopper, OTA, vcm buffer and bias extracted:
+`python3 tools/cpu_table.py` prints the time of every run of the last signoff run of the loop configuration, with the total. The times of the CI run on a clean clone of commit 2af0f5b (58 minutes on 8 cores in all, SIGNOFF OPEN, exit 0), the wall time of each single-thread run, with the chopper, OTA, vcm buffer and bias extracted:
 
 | Bench | Run | Seconds | End |
 |---|---|---|---|
-| agree | fast | 349 | finished |
-| agree | slow | 476 | finished |
-| agree | typ | 424 | finished |
-| flow | typ | 249 | finished |
-| logic | typ | 34 | finished |
-| loop | fast | 427 | finished |
-| loop | slow | 546 | finished |
-| loop | typ | 422 | finished |
-| model | fast | 115 | finished |
-| model | slow | 156 | finished |
-| model | typ | 124 | finished |
-| ota_ac | fast | 149 | finished |
-| ota_ac | slow | 194 | finished |
-| ota_ac | typ | 166 | finished |
-| startup | fast | 170 | finished |
-| startup | slow | 336 | finished |
-| startup | typ | 91 | finished |
-| supply | fast | 873 | finished |
-| supply | slow | 1143 | finished |
-| supply | typ | 1020 | finished |
-| zterm | fast | 9 | finished |
+| agree | fast | 496 | finished |
+| agree | slow | 830 | finished |
+| agree | typ | 773 | finished |
+| flow | typ | 125 | finished |
+| logic | typ | 13 | finished |
+| loop | fast | 951 | finished |
+| loop | slow | 1209 | finished |
+| loop | typ | 1022 | finished |
+| model | fast | 304 | finished |
+| model | slow | 433 | finished |
+| model | typ | 339 | finished |
+| ota_ac | fast | 395 | finished |
+| ota_ac | slow | 577 | finished |
+| ota_ac | typ | 432 | finished |
+| startup | fast | 156 | finished |
+| startup | slow | 315 | finished |
+| startup | typ | 221 | finished |
+| supply | fast | 1637 | finished |
+| supply | slow | 2169 | finished |
+| supply | typ | 2091 | finished |
+| zterm | fast | 7 | finished |
 | zterm | slow | 19 | finished |
-| zterm | typ | 15 | finished |
-| total | 23 runs | 125.1 CPU minutes | |
+| zterm | typ | 13 | finished |
+| total | 23 runs | 242.1 CPU minutes | |
 
-The loop bench simulated 71.4, 59.5 and 126.1 us at typ, slow and fast, and the agree bench's transistor loop, which starts from the model's own control voltage and settles to 0.05%, 57.9, 43.4 and 85.8 us. The supply bench at fast settled at 308.38 and 304.78 kHz (20.3 C/V), and at typ and slow it gave no settled figure, as before. The planted faults of the loop configuration took another 827 s, most of it the three agree runs of the bridge-wiring fault. Little else ran on the machine during this run, and the supply bench took 15 to 19 minutes a corner, against about an hour beside other simulations.
+The longest job is the supply bench at slow, 2169 s. For its first 20 minutes this run shared the machine with other simulations (up to six more single-thread runs), so its times are about 1.5 to 2 times those of the CI run of commit 7d7a50a (35.7 minutes in all, 125.1 CPU minutes, with the supply bench at 15 to 19 minutes a corner from a generic start). The loop bench simulated 71.4, 59.5 and 126.1 us at typ, slow and fast, and the supply bench, which now starts from its lock estimate, 175.0 us in its two runs at typ. The planted faults of the loop configuration took another 1137 s.
 
 ## Sign-off
 

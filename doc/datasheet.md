@@ -77,7 +77,7 @@ The source column says where a figure comes from. "Extracted" means the whole lo
 | Phase margin, least of -40 C, the corner and 125 C | at least 55 deg | 69.8 deg | 69.3 deg | 75.4 deg | slow, 125 C | extracted | CI 27b8c12, ota_ac |
 | Unity-gain frequency of the integrator loop | | 10.3 MHz | 12.8 MHz | 9.7 MHz | | extracted | CI 27b8c12, ota_ac |
 | Bias start-up, reference current 20 us after the ramp | 95 to 105 % | 99.5 % | 97.0 % | 100.0 % | slow | extracted | CI 27b8c12, startup |
-| Supply sensitivity, 1.08 to 1.32 V | at most 0.5 C/V | about 2.4 C/V | | 20.3 C/V | fast | schematic (typ), extracted (fast) | supply 2d19412 (typ), supply 995b1f9 (fast) |
+| Supply sensitivity, 1.08 to 1.32 V | at most 0.5 C/V | 2.23 C/V | no figure | 20.3 C/V | fast | extracted | CI 2af0f5b, supply (typ); supply 995b1f9 (fast) |
 | Lock error 150 us after en, worst of -40, 27, 125 C | at most 1 % | 1.3e-3 % | 1.2e-3 % | 2.9e-3 % (125 C only) | fast | extracted | lock-trim a0e4ab7 |
 | Residual error after a three-point trim (transistors) | at most 0.5 C | not measured | not measured | not measured | | extracted | lock-trim bf1242f |
 | Residual error after a three-point trim, worst of the seven check temperatures (model) | at most 0.5 C (transistor row) | 0.062 C | 0.118 C | 0.277 C | fast | model | model record |
@@ -164,7 +164,7 @@ A reading at 70 C, where the period is 2.246413 us (445.154 kHz), with k = 20 ha
 
 ## What was not verified
 
-- Supply sensitivity is unmet after three recorded attempts. The best figure is about 2.4 C/V at typ (schematic core, not settled) against 0.5 C/V, and 20.3 C/V at fast on the extracted core. The largest mechanism is the chopper switches' gate tunnelling current (doc/failures.rst).
+- Supply sensitivity is unmet after three recorded attempts. The best figure is 2.23 C/V at typ (extracted core, settled, CI run of 2af0f5b) against 0.5 C/V, and 20.3 C/V at fast on the extracted core (outside CI, commit 995b1f9); slow has no settled figure. The regulated rail that the plan moves the timing section onto is not built yet. The largest mechanism is the chopper switches' gate tunnelling current (doc/failures.rst).
 - The regulated timing rail of the architecture (vreg, vreg_vco) is not built. Every block runs from vdd, and fout is not level-shifted because the divider already runs from vdd.
 - Lock time was run outside CI only (`make lock-trim`). At the fast corner the runs at -40 and 27 C were stopped unfinished, and the test-mode exit case at typ and 27 C has no figure with its current check.
 - The residual error after trim was never measured on transistors. The trim bench was stopped after its first runs failed the settling check, so the transistor row has no figure and the model's curve stands in for it here.
