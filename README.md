@@ -37,7 +37,7 @@ The chopper, the OTA, the vcm buffer and the bias are simulated from their extra
 | power, supply power of the locked loop | at most 80 uW at typ | 59.3 uW (extracted) | (49.6 uW) | (95.1 uW) | met |
 | ota_gain, OTA DC gain at the corner's own lock voltage | at least 60 dB | 75.1 dB (extracted) | 78.1 dB (extracted) | 60.5 dB (extracted) | met |
 | ota_pm, phase margin of the integrator loop | at least 55 deg | 82.6 deg (extracted) | 75.4 deg (extracted) | 75.4 deg (extracted) | met |
-| bias_startup, reference current 20 us after the ramp | 95 to 105 % | 99.5 % (extracted) | 97.0 % (extracted) | 100.0 % (extracted) | met |
+| bias_startup, reference current 20 us after a 100 us supply ramp | 95 to 105 % | 99.5 % (extracted) | 97.0 % (extracted) | 100.0 % (extracted) | met |
 | supply_sensitivity | at most 0.5 C/V | see below | | | unmet after three attempts, pending (see below) |
 | lock_time, error 150 us after enable, at -40 / 27 / 125 C | at most 1 % | 2.9e-4 / 2.1e-4 / 1.3e-3 % (extracted, outside CI) | 8.8e-4 / 5.2e-4 / 1.2e-3 % (extracted, outside CI) | not finished / not finished / 2.9e-3 % (extracted, outside CI) | pending: not run in CI (doc/lock_trim.md) |
 | residual_error, after a three-point trim | at most 0.5 C | not measured | not measured | not measured | pending: first runs failed the settling check (doc/lock_trim.md) |

@@ -76,7 +76,7 @@ The source column says where a figure comes from. "Extracted" means the whole lo
 | Phase margin of the integrator loop | at least 55 deg | 82.6 deg | 75.4 deg | 75.4 deg | slow, fast | extracted | CI 27b8c12, ota_ac |
 | Phase margin, least of -40 C, the corner and 125 C | at least 55 deg | 69.8 deg | 69.3 deg | 75.4 deg | slow, 125 C | extracted | CI 27b8c12, ota_ac |
 | Unity-gain frequency of the integrator loop | | 10.3 MHz | 12.8 MHz | 9.7 MHz | | extracted | CI 27b8c12, ota_ac |
-| Bias start-up, reference current 20 us after the ramp | 95 to 105 % | 99.5 % | 97.0 % | 100.0 % | slow | extracted | CI 27b8c12, startup |
+| Bias start-up, reference current 20 us after a 100 us supply ramp | 95 to 105 % | 99.5 % | 97.0 % | 100.0 % | slow | extracted | CI 27b8c12, startup |
 | Supply sensitivity, 1.08 to 1.32 V | at most 0.5 C/V | 2.23 C/V | no figure | 20.3 C/V | fast | extracted | CI 2af0f5b, supply (typ); supply 995b1f9 (fast) |
 | Lock error 150 us after en, worst of -40, 27, 125 C | at most 1 % | 1.3e-3 % | 1.2e-3 % | 2.9e-3 % (125 C only) | fast | extracted | lock-trim a0e4ab7 |
 | Residual error after a three-point trim (transistors) | at most 0.5 C | not measured | not measured | not measured | | extracted | lock-trim bf1242f |
